@@ -1,0 +1,131 @@
+"""Threshold bench: baseline and gain, a .noise split into series and parallel parts, then four
+10,000-electron pulses and 5 us of baseline with seeded noise injected at the strip."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from sikel.noise import read_summary, block_of  # noqa: E402
+from sikel.threshold import band_power, baseline_toggles, missed_pulses, white_sigma  # noqa: E402
+from sikel.waveform import MeasurementError, pulse, read_columns  # noqa: E402
+
+ELECTRONS = 10000
+THRESHOLD_ELECTRONS = 5000
+FIRST_PULSE = 300e-9
+PULSES = (300e-9, 900e-9, 1.5e-6, 2.1e-6)
+QUIET = (2.8e-6, 7.8e-6)
+RECORD = 7.9e-6
+NOISE_STEP = 0.5e-9
+HIT_WINDOW = 200e-9
+BLOCKS = ("protection", "preamp", "shaper", "postamp", "discriminator", "bias")
+# Noise that enters as a voltage in series with the strip; every other device counts as parallel.
+SERIES_BLOCKS = ("protection", "bias")
+PREAMP_PARALLEL = ("xmsink", "xmsource")
+
+FIRST = """\
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(vthref)
+tran 0.1n 700n
+wrdata pulse.txt v(outp)-v(outn) v(vthref)
+noise v(outp,outn) istrip1 dec 20 1k 1g 1
+setplot noise2
+print all > noise.txt
+alterparam seriesac=1
+reset
+ac dec 20 1k 1g
+wrdata series_ac.txt mag(v(outp,outn))
+alterparam seriesac=0
+alterparam parallelac=1
+reset
+ac dec 20 1k 1g
+wrdata parallel_ac.txt mag(v(outp,outn))
+.endc
+"""
+
+SECOND = f"""\
+.control
+set wr_singlescale
+set wr_vecnames
+save v(hit) v(outp) v(outn)
+tran 0.1n {RECORD * 1e9:g}n
+wrdata hits.txt v(hit) v(outp)-v(outn)
+.endc
+"""
+
+
+def run(folder, name, params, control):
+    lines = [f"* sikel-strip threshold bench, {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{ROOT}/netlist/sikel_strip.spice"',
+             f'.include "{ROOT}/benches/threshold_core.inc"']
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n" + control + ".end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    bad = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if done.returncode or bad:
+        raise MeasurementError(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+
+
+def is_series(device):
+    block = block_of(device, BLOCKS)
+    if block in SERIES_BLOCKS:
+        return True
+    return block == "preamp" and not any(part in device.lower().split(".") for part in PREAMP_PARALLEL)
+
+
+def measure(folder):
+    run(folder, "setting", {"pulse1": f"{FIRST_PULSE}"}, FIRST)
+    time, output, vthref = read_columns(folder / "pulse.txt", columns=3)
+    first = pulse(time, output, FIRST_PULSE)
+    volts_per_electron = first.peak / ELECTRONS
+    threshold = THRESHOLD_ELECTRONS * volts_per_electron
+    vth = float(np.interp(FIRST_PULSE - 5e-9, time, vthref)) + first.baseline + threshold
+
+    total, devices = read_summary(folder / "noise.txt")
+    series_power = sum(value ** 2 for name, value in devices.items() if is_series(name))
+    parallel_power = total ** 2 - series_power
+    series_sigma = white_sigma(np.sqrt(series_power), band_power(*read_columns(folder / "series_ac.txt")), NOISE_STEP)
+    parallel_sigma = white_sigma(np.sqrt(max(parallel_power, 0)), band_power(*read_columns(folder / "parallel_ac.txt")), NOISE_STEP)
+
+    params = {"vthvalue": f"{vth:.6f}", "noisestep": f"{NOISE_STEP}", "seriessigma": f"{series_sigma:.6e}",
+              "parallelsigma": f"{parallel_sigma:.6e}"}
+    params |= {f"pulse{n}": f"{start}" for n, start in enumerate(PULSES, start=1)}
+    run(folder, "hits", params, SECOND)
+    time, hit, output = read_columns(folder / "hits.txt", columns=3)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    uniform = np.arange(QUIET[0], QUIET[1], NOISE_STEP / 2)
+    return {
+        "missed_pulses": missed_pulses(time, hit, vdd / 2, PULSES, HIT_WINDOW),
+        "baseline_toggles": baseline_toggles(time, hit, vdd / 2, *QUIET),
+        "baseline_mv": first.baseline * 1e3,
+        "threshold_mv": threshold * 1e3,
+        "injected_rms_mv": float(np.std(np.interp(uniform, time, output))) * 1e3,
+        "noise_rms_mv": total * 1e3,
+        "series_share_pct": 100 * series_power / total ** 2,
+        "gain_mv_per_ke": volts_per_electron * 1e6,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(folder)
+    except MeasurementError as error:
+        print(f"error: threshold bench: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
