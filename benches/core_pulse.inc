@@ -29,7 +29,8 @@ rvth vth_source vth 1k
 
 * strip: 5 pF and the exponential current pulled out of PAD
 cstrip pad 0 5p
-istrip pad 0 exp(0 {ipeak} 100n 1n 100n 200n)
+* the AC value makes istrip the input of .noise
+istrip pad 0 dc 0 ac 1 exp(0 {ipeak} 100n 1n 100n 200n)
 
 xdut pad outp outn hit vth vthref trim0 trim1 trim2 bias_en run hit_en iref vdd 0 sikel_strip_core
 

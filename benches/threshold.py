@@ -37,6 +37,7 @@ wrdata pulse.txt v(outp)-v(outn) v(vthref)
 noise v(outp,outn) istrip1 dec 20 1k 1g 1
 setplot noise2
 print all > noise.txt
+alterparam stripac=0
 alterparam seriesac=1
 reset
 ac dec 20 1k 1g

@@ -4,7 +4,7 @@
 .param ipeak={charge/199n}
 .param trimcode=2 vthvalue=0.9
 .param pulse1=300n pulse2=100u pulse3=100u pulse4=100u
-.param noisestep=0.5n seriessigma=0 parallelsigma=0 seriesac=0 parallelac=0
+.param noisestep=0.5n seriessigma=0 parallelsigma=0 seriesac=0 parallelac=0 stripac=1
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -31,7 +31,7 @@ xdut pad outp outn hit vth vthref trim0 trim1 trim2 bias_en run hit_en iref vdd 
 
 * strip behind the series noise, parallel noise at PAD
 cstrip strip 0 5p
-istrip1 strip 0 exp(0 {ipeak} {pulse1} 1n {pulse1} 200n)
+istrip1 strip 0 dc 0 ac {stripac} exp(0 {ipeak} {pulse1} 1n {pulse1} 200n)
 istrip2 strip 0 exp(0 {ipeak} {pulse2} 1n {pulse2} 200n)
 istrip3 strip 0 exp(0 {ipeak} {pulse3} 1n {pulse3} 200n)
 istrip4 strip 0 exp(0 {ipeak} {pulse4} 1n {pulse4} 200n)

@@ -33,7 +33,8 @@ xchain PAD IN IN VG VG OUTP OUTN HIT VTH VTHREF TRIM0 TRIM1 TRIM2 EN ENB RUN RUN
 
 * the hard macro: core and wake-up sequencer
 .subckt sikel_strip PAD OUTP OUTN HIT VTH VTHREF TRIM0 TRIM1 TRIM2 PD CLK READY IREF VDD VSS
-.model sikel_bit adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1p fall_delay=1p)
+* one threshold, so no input passes through X: Verilog takes 0 to X and X to 1 as two rising edges
+.model sikel_bit adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model sikel_level dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1e-15 t_rise=1n t_fall=1n)
 .model sikel_wakeup d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wakeup_cosim.vvp"]
 abits [PD CLK] [pd_bit clk_bit] sikel_bit
