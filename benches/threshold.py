@@ -20,7 +20,7 @@ FIRST_PULSE = 300e-9
 PULSES = (300e-9, 900e-9, 1.5e-6, 2.1e-6)
 QUIET = (2.8e-6, 7.8e-6)
 RECORD = 7.9e-6
-NOISE_STEP = 0.5e-9
+NOISE_STEP = 1e-9
 HIT_WINDOW = 200e-9
 BLOCKS = ("protection", "preamp", "shaper", "postamp", "discriminator", "bias")
 # Noise that enters as a voltage in series with the strip; every other device counts as parallel.
@@ -31,12 +31,13 @@ FIRST = """\
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vthref)
-tran 0.1n 700n
-wrdata pulse.txt v(outp)-v(outn) v(vthref)
 noise v(outp,outn) istrip1 dec 20 1k 1g 1
 setplot noise2
 print all > noise.txt
+reset
+save v(outp) v(outn) v(vthref)
+tran 0.1n 700n
+wrdata pulse.txt v(outp)-v(outn) v(vthref)
 alterparam stripac=0
 alterparam seriesac=1
 reset
@@ -55,7 +56,7 @@ SECOND = f"""\
 set wr_singlescale
 set wr_vecnames
 save v(hit) v(outp) v(outn)
-tran 0.1n {RECORD * 1e9:g}n
+tran 0.5n {RECORD * 1e9:g}n
 wrdata hits.txt v(hit) v(outp)-v(outn)
 .endc
 """
