@@ -38,7 +38,9 @@ First review
      - serious
      - IN and VREF are held at VSS while BIAS_EN is low; while RUN is low IN is tied to VREF, which a
        30 uA follower drives.
-     - ``channel`` bench; the run with PAD starting above VDD and 10 nA of leakage (below).
+     - ``channel`` bench, and ``channel_clamped`` (PAD starting at VDD + 0.5 V with 10 nA of leakage),
+       run by hand with ``signoff sim``: READY at 1.437 us, baseline step 0.07 / 0.17 / 0.55 mV at tt /
+       slow_cold / fast_hot and four hits, the same as from a clean start.
    * - R4
      - VREF noise enters like the input pair's. Unfiltered it costs thousands of electrons, and a slow
        filter leaves VREF wrong at READY.
@@ -80,7 +82,8 @@ First review
      - 10 nA of leakage moves the output by A_post R_dc x 10 nA, not by under 1 mV.
      - minor
      - The expectation is about 2.3 mV at tt, absorbed by the threshold setting.
-     - Run with 10 nA of leakage (below).
+     - ``channel_clamped`` carries 10 nA through power-down and the pulses; the leakage-only shift of the
+       baseline is not yet printed on its own.
    * - R11
      - White current noise at PAD alone crosses a threshold about three times less often than the real,
        mostly series, noise.
@@ -118,7 +121,9 @@ Second review
      - serious
      - The follower is switched off while RUN is low, and the VREF filter is bypassed during that time so
        the capacitor holds the buffer's own level when RUN rises.
-     - ``wake_baseline`` row; see the note on the final value in the README.
+     - ``wake_baseline`` row. At tt the baseline at READY (-9.82 mV) agrees within 0.01 mV with the
+       awake operating point of the pulse deck at the same trim code, so the end of the record hides no
+       slow settling there.
    * - S2
      - A HIT output stuck high passes both threshold rows when a hit is read as a level.
      - serious
@@ -129,5 +134,6 @@ Second review
      - With the 200 ns zero fixed, series ENC goes as T^-1.5, so time constants 20 % fast at fast_hot
        raise ENC by 40 % and break the limit.
      - serious
-     - Time constants are centred so that they run no more than about 5 % fast at fast_hot.
-     - ``enc`` row at fast_hot.
+     - The shaper's transconductors are biased so that its time constants do not run fast at fast_hot:
+       the peaking time is 28.1, 30.0 and 28.6 ns at tt, slow_cold and fast_hot.
+     - ``enc`` row: 974 e at fast_hot, 3 % under the limit.

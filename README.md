@@ -19,7 +19,46 @@ Bellazzini, "A multi-channel integrated circuit for the readout of a microstrip 
       PD, CLK --> wakeup (SystemVerilog) --> BIAS_EN, RUN, HIT_EN, READY
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic netlists (xschem, with estimated wire loads), simulated by
+`signoff run signoff/sikel_strip.toml` at the three corners of the specification: tt (1.2 V, 27 C),
+slow_cold (ss, 1.14 V, -20 C, passives wcs) and fast_hot (ff, 1.26 V, 85 C, passives bcs). Nothing is
+extracted from a layout yet, and no figure comes from a model.
+
+| figure | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| gain (mV per 1000 e, 25,000 e) | at least 4 | 7.83 | 8.64 | 7.10 | pulse |
+| peaking time (ns) | 18 to 36 | 28.1 | 30.0 | 28.6 | pulse |
+| tail 100 ns after the peak (%) | at most 8 | 0.20 | 0.14 | 0.13 | pulse |
+| best trim code | | 3 | 1 | 6 | pulse |
+| gain at 25,000 e against 10,000 e (%) | | -6.8 | -7.0 | -4.4 | pulse |
+| ENC at 5 pF (e rms) | at most 1000 (700 stretch at tt) | 810 | 660 | 974 | noise |
+| protection share of the output noise (%) | | 3.4 | 3.8 | 2.5 | noise |
+| VREF (bias block) share of the output noise (%) | | 0.18 | 0.21 | 0.18 | noise |
+| missed 10,000 e pulses, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
+| HIT toggles in 5 us of baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
+| injected against .noise rms, sample 1 (mV) | | 6.32 / 6.66 | 5.67 / 6.24 | 7.04 / 7.02 | threshold |
+| READY after the release of PD (us) | at most 2 | 1.437 | 1.437 | 1.437 | channel |
+| baseline at READY against the final value (mV) | at most 2 | 0.07 | 0.18 | 0.55 | channel |
+| active power (mW) | at most 1.8 at tt | 1.70 | 1.32 | 2.04 | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | 0.06 | 0.001 | 1.93 | channel |
+| hits for four 25,000 e pulses after wake-up | 4 | 4 | 4 | 4 | channel |
+| phase margin of the preamp loop (deg) | at least 45 | 77.3 | 77.2 | 81.2 | preamp_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 80.5 | 76.8 | 88.2 | shaper_loop |
+
+A negative gain ratio means that the gain grows with the pulse. The cause is the discriminator's input load
+on the postamp (doc/design_notes.md), and it is an open item. The sequencer's own bench and flow, the model
+and the layout are not built yet; `signoff/pending` lists them with every other open item.
+
+The whole sign-off run took 706 s of wall time on 8 cores; one threshold run (one corner, one mismatch
+sample) takes about 2.5 minutes, 37 s for the .noise, AC and gain runs and 2 minutes for the 7.9 us
+transient with injected noise. The threshold rows are the largest item, with 24 such runs.
+
+The threshold and channel decks run at trim code 2, the nominal Rtc; the pulse and noise decks search all
+eight codes. The baseline at READY is held against the end of the 8 us record. At tt it also agrees within
+0.01 mV with the awake operating point of the pulse deck at the same code (-9.83 mV), so the record end does
+not hide a slow settling there.
 
 ## Ports
 
