@@ -51,9 +51,10 @@ A negative gain ratio means that the gain grows with the pulse. The cause is the
 on the postamp (doc/design_notes.md), and it is an open item. The sequencer's own bench and flow, the model
 and the layout are not built yet; `signoff/pending` lists them with every other open item.
 
-The whole sign-off run took 706 s of wall time on 8 cores; one threshold run (one corner, one mismatch
-sample) takes about 2.5 minutes, 37 s for the .noise, AC and gain runs and 2 minutes for the 7.9 us
-transient with injected noise. The threshold rows are the largest item, with 24 such runs.
+A whole `.ci/run` in a fresh clone took 1168 s of wall time on 8 cores, of which the planted-fault rerun
+of the pulse bench took 282 s (a second simulation shared the machine during that run). One threshold run
+(one corner, one mismatch sample) takes about 2.5 minutes: 37 s for the .noise, AC and gain runs and 2
+minutes for the 7.9 us transient with injected noise. The threshold rows are the largest item, with 24 such runs.
 
 The threshold and channel decks run at trim code 2, the nominal Rtc; the pulse and noise decks search all
 eight codes. The baseline at READY is held against the end of the 8 us record. At tt it also agrees within
