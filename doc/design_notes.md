@@ -39,5 +39,17 @@ only 3 %.
 The pulse bench gave a gain 6.8 % higher at 25,000 electrons than at 10,000, while the shaper output was
 linear within 0.8 %. The discriminator's first stage loads the postamp's 20 kohm outputs with 0.23 to
 0.31 pF, and that capacitance changes with the state of the stage. With VTH at 0.9, 0.65 and 0.3 V the gain
-at 25,000 electrons was 7.81, 7.49 and 6.78 mV per 1000 electrons at tt. The channel still meets every row;
-the discriminator's input stage is being reworked for a load that does not move.
+at 25,000 electrons was 7.81, 7.49 and 6.78 mV per 1000 electrons at tt. With VTH far above the signal the
+threshold pair pulled one first-stage output down to 0.34 V, which put an input device in triode and left
+595 fF on INN against 149 fF on INP.
+
+A reworked first stage, with source-degenerated pairs, cascodes, PMOS bleeds on its loads and diode
+clamps, held its input at 166 to 174 fF per side for every threshold. At tt the gain at 25,000 electrons
+was then 0.49 % above that at 10,000, and moved by at most 0.19 % between VTH of 0.9 and 0.65 V. The
+sign-off run of that version showed why the old load had mattered: the postamp's output pole is part of
+the noise filter, and with the lighter load the ENC rose from 810 to 997 e at tt and from 974 to 1208 e at
+fast_hot, past the limit. A 200 fF capacitor across OUTP and OUTN brought the ENC at tt back to 840 e but
+stretched the peaking time to 33.4 ns, too close to 36 ns at slow_cold (scratch runs of the noise deck at
+trim code 3). The rework was therefore reverted, and the first-cut discriminator stays. The fix must fix
+the output pole with a capacitor of its own and recentre the shaper's time constants together with it, so
+the expansion stands in the open items.
