@@ -1,6 +1,4 @@
-* whole channel from power-down: shared by the channel decks
-.include ../netlist/sikel_strip.spice
-
+* whole channel from power-down, with the sequencer
 .param nelectrons=25000
 .param charge={10*nelectrons*1.602177e-19}
 .param ipeak={charge/199n}
@@ -44,11 +42,3 @@ coutp outp 0 250f
 coutn outn 0 250f
 chit hit 0 20f
 cready ready 0 20f
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(pd) v(ready) v(hit) v(outp) v(outn) i(vdd)
-tran 0.2n 8u
-wrdata channel.txt v(pd) v(ready) v(hit) v(outp)-v(outn) i(vdd)
-.endc

@@ -1,5 +1,6 @@
-sikel-strip noise: .noise through the chain and the transient gain at each trim code
-.include core_pulse.inc
+sikel-strip noise: .noise through the chain, with the small-signal gain and the tail at each trim code
+.include ../netlist/sikel_strip.spice
+.include core.inc
 
 .control
 set wr_singlescale
@@ -7,11 +8,14 @@ set wr_vecnames
 save v(outp) v(outn)
 foreach code 0 1 2 3 4 5 6 7
   alterparam trimcode = $code
-  reset
-  tran 0.1n 500n
-  wrdata pulse_{$code}_25000.txt v(outp)-v(outn)
+  foreach electrons 25000 2500
+    alterparam nelectrons = $electrons
+    reset
+    tran 0.1n 350n
+    wrdata pulse_{$code}_{$electrons}.txt v(outp)-v(outn)
+  end
   noise v(outp,outn) istrip dec 20 1k 1g 1
-  setplot noise2
+  * noise leaves its integrated plot current; setplot noise2 would go back to the first code's
   print all > noise_{$code}.txt
 end
 .endc

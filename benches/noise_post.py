@@ -1,4 +1,4 @@
-"""Figures of the noise bench: ENC at the best trim code, and each block's share of the output noise."""
+"""Figures of the noise bench: ENC at the best trim code and at every code, and each block's share."""
 
 import os
 import sys
@@ -6,38 +6,37 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sikel.noise import read_summary, shares  # noqa: E402
-from sikel.waveform import MeasurementError, best_code, pulse, read_columns  # noqa: E402
+from sikel.spice import main  # noqa: E402
+from sikel.waveform import best_code, pulse, read_columns  # noqa: E402
 
 PULSE_START = 100e-9
-ELECTRONS = 25000
+LARGE, SMALL = 25000, 2500
 CODES = range(8)
 BLOCKS = ("protection", "preamp", "shaper", "postamp", "discriminator", "bias")
 
 
 def measure(folder):
-    pulses = {code: pulse(*read_columns(folder / f"pulse_{code}_{ELECTRONS}.txt"), PULSE_START) for code in CODES}
-    code = best_code({code: pulses[code].tail_signed_pct for code in CODES})
-    total, devices = read_summary(folder / f"noise_{code}.txt")
-    volts_per_electron = pulses[code].peak / ELECTRONS
-    figures = {"enc_e": total / volts_per_electron, "noise_rms_mv": total * 1e3, "trim_code": code}
-    for block, share in shares(total, devices, BLOCKS).items():
+    def shaped(code, electrons):
+        return pulse(*read_columns(folder / f"pulse_{code}_{electrons}.txt"), PULSE_START)
+
+    tails = {code: shaped(code, LARGE).tail_signed_pct for code in CODES}
+    code = best_code(tails)
+    figures, enc = {}, {}
+    for other in CODES:
+        total, devices = read_summary(folder / f"noise_{other}.txt")
+        volts_per_electron = shaped(other, SMALL).peak / SMALL
+        enc[other] = total / volts_per_electron
+        figures[f"enc_e_code{other}"] = enc[other]
+        if other == code:
+            best_total, best_devices = total, devices
+            figures["gain_small_mv_per_ke"] = volts_per_electron * 1e6
+    figures = {"enc_e": enc[code], "noise_rms_mv": best_total * 1e3, "trim_code": code} | figures
+    for block, share in shares(best_total, best_devices, BLOCKS).items():
         figures[f"{block}_share_pct"] = share
-    ranked = sorted(devices.items(), key=lambda item: -item[1])[:8]
-    return figures, [f"device {name} carries {100 * (value / total) ** 2:.1f} % of the noise power" for name, value in ranked]
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures, lines = measure(folder)
-    except MeasurementError as error:
-        print(f"error: noise bench: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print("\n".join(lines))
-    return 0
+    ranked = sorted(best_devices.items(), key=lambda item: -item[1])[:8]
+    lines = [f"device {name} carries {100 * (value / best_total) ** 2:.1f} % of the noise power" for name, value in ranked]
+    return figures, lines
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main("noise", measure)

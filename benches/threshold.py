@@ -2,17 +2,16 @@
 10,000-electron pulses and 5 us of baseline with seeded noise injected at the strip."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sikel.noise import read_summary, block_of  # noqa: E402
 from sikel.threshold import band_power, baseline_toggles, missed_pulses, white_sigma  # noqa: E402
-from sikel.waveform import MeasurementError, pulse, read_columns  # noqa: E402
+from sikel.spice import main, run_deck  # noqa: E402
+from sikel.waveform import pulse, read_columns  # noqa: E402
 
 ELECTRONS = 10000
 THRESHOLD_ELECTRONS = 5000
@@ -32,7 +31,6 @@ FIRST = """\
 set wr_singlescale
 set wr_vecnames
 noise v(outp,outn) istrip1 dec 20 1k 1g 1
-setplot noise2
 print all > noise.txt
 reset
 save v(outp) v(outn) v(vthref)
@@ -62,21 +60,6 @@ wrdata hits.txt v(hit) v(outp)-v(outn)
 """
 
 
-def run(folder, name, params, control):
-    lines = [f"* sikel-strip threshold bench, {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-             f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{ROOT}/netlist/sikel_strip.spice"',
-             f'.include "{ROOT}/benches/threshold_core.inc"']
-    lines += [f".param {key}={value}" for key, value in params.items()]
-    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n" + control + ".end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    bad = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if done.returncode or bad:
-        raise MeasurementError(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
-
-
 def is_series(device):
     block = block_of(device, BLOCKS)
     if block in SERIES_BLOCKS:
@@ -85,7 +68,7 @@ def is_series(device):
 
 
 def measure(folder):
-    run(folder, "setting", {"pulse1": f"{FIRST_PULSE}"}, FIRST)
+    run_deck(folder, "setting", ["threshold_core.inc"], {"pulse1": f"{FIRST_PULSE}"}, FIRST)
     time, output, vthref = read_columns(folder / "pulse.txt", columns=3)
     first = pulse(time, output, FIRST_PULSE)
     volts_per_electron = first.peak / ELECTRONS
@@ -101,7 +84,7 @@ def measure(folder):
     params = {"vthvalue": f"{vth:.6f}", "noisestep": f"{NOISE_STEP}", "seriessigma": f"{series_sigma:.6e}",
               "parallelsigma": f"{parallel_sigma:.6e}"}
     params |= {f"pulse{n}": f"{start}" for n, start in enumerate(PULSES, start=1)}
-    run(folder, "hits", params, SECOND)
+    run_deck(folder, "hits", ["threshold_core.inc"], params, SECOND)
     time, hit, output = read_columns(folder / "hits.txt", columns=3)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     uniform = np.arange(QUIET[0], QUIET[1], NOISE_STEP / 2)
@@ -114,20 +97,8 @@ def measure(folder):
         "noise_rms_mv": total * 1e3,
         "series_share_pct": 100 * series_power / total ** 2,
         "gain_mv_per_ke": volts_per_electron * 1e6,
-    }
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(folder)
-    except MeasurementError as error:
-        print(f"error: threshold bench: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    }, []
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main("threshold", measure)

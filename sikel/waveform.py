@@ -65,7 +65,7 @@ class Pulse:
     baseline: float
     peak: float  # above the baseline
     peak_time: float
-    start_time: float  # the 1 % point
+    start_time: float  # start of the strip current
     tail_signed_pct: float
 
     @property
@@ -78,7 +78,11 @@ class Pulse:
 
 
 def pulse(time, value, pulse_start, baseline_span=30e-9, tail_delay=100e-9):
-    """Baseline, peak, 1 % point and tail of a positive pulse that starts at pulse_start."""
+    """Baseline, peak and tail of a positive pulse whose strip current starts at pulse_start.
+
+    The peaking time runs from the start of the current, not from the output's first rise, which lags
+    it by several ns.
+    """
     baseline = window_mean(time, value, pulse_start - baseline_span, pulse_start - 1e-9)
     after = time >= pulse_start
     if not after.any():
@@ -88,14 +92,11 @@ def pulse(time, value, pulse_start, baseline_span=30e-9, tail_delay=100e-9):
     peak, peak_time = float(excursion[index]), float(time[index])
     if peak <= 0:
         raise MeasurementError("no positive pulse above the baseline")
-    start_time = crossing(time, excursion, 0.01 * peak, pulse_start)
-    if start_time is None or start_time > peak_time:
-        raise MeasurementError("the pulse has no 1 % point before its peak")
     tail_time = peak_time + tail_delay
     if tail_time > time[-1]:
         raise MeasurementError(f"the record ends before {tail_time:g} s, {tail_delay:g} s after the peak")
     tail = float(np.interp(tail_time, time, excursion))
-    return Pulse(baseline, peak, peak_time, start_time, 100.0 * tail / peak)
+    return Pulse(baseline, peak, peak_time, pulse_start, 100.0 * tail / peak)
 
 
 def best_code(tails):
@@ -109,3 +110,11 @@ def gain_mv_per_ke(peak_volts, electrons):
     if electrons <= 0 or not math.isfinite(peak_volts):
         raise MeasurementError("a gain needs a finite peak and a positive charge")
     return 1e3 * peak_volts / (electrons / 1e3)
+
+
+def gain_deviations(peaks, reference):
+    """{electrons: percent} of each pulse's gain against the gain at `reference` electrons; {electrons: peak}."""
+    if reference not in peaks or peaks[reference] <= 0:
+        raise MeasurementError(f"no positive peak at the reference charge of {reference} electrons")
+    gain = peaks[reference] / reference
+    return {electrons: 100.0 * (peak / electrons / gain - 1) for electrons, peak in peaks.items() if electrons != reference}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sikel.waveform import MeasurementError, best_code, gain_mv_per_ke, pulse, read_columns
+from sikel.waveform import MeasurementError, best_code, gain_deviations, gain_mv_per_ke, pulse, read_columns
 
 
 def semi_gaussian(time, start, peaking, amplitude, baseline=0.0):
@@ -17,8 +17,8 @@ def test_known_pulse():
     assert found.baseline == pytest.approx(-0.01, abs=1e-6)
     assert found.peak == pytest.approx(0.2, rel=1e-4)
     assert found.peak_time == pytest.approx(130e-9, abs=0.1e-9)
-    # the 1 % point of (x/4)^4 e^(4-x) lies at x = 0.5315
-    assert found.peaking_time == pytest.approx(30e-9 * (1 - 0.5315 / 4), abs=0.2e-9)
+    # from the start of the current, not from the 1 % point, which lies 4 ns later (x = 0.5315)
+    assert found.peaking_time == pytest.approx(30e-9, abs=0.1e-9)
     x = 130 / 7.5
     assert found.tail_pct == pytest.approx(100 * (x / 4) ** 4 * np.exp(4 - x), rel=1e-3)
 
@@ -79,3 +79,13 @@ def test_garbled_input_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_columns(tmp_path / "absent.txt")
+
+
+def test_gain_deviations_both_signs_and_orders():
+    peaks = {2500: 0.0196, 25000: 0.200, 50000: 0.404}
+    deviations = gain_deviations(peaks, 25000)
+    assert deviations[2500] == pytest.approx(-2.0)
+    assert deviations[50000] == pytest.approx(1.0)
+    assert gain_deviations(dict(reversed(list(peaks.items()))), 25000) == pytest.approx(deviations)
+    with pytest.raises(MeasurementError):
+        gain_deviations({2500: 0.02}, 25000)

@@ -1,6 +1,4 @@
-* awake core with one strip pulse at 100 ns; shared by the pulse and noise decks
-.include ../netlist/sikel_strip.spice
-
+* awake core with one strip pulse at 100 ns
 .param trimcode=0 nelectrons=25000
 .param charge={10*nelectrons*1.602177e-19}
 * EXP gives Q/(200n - 1n) exp(-t/200n) minus its 1 ns rise, so the whole charge is Q
