@@ -6,10 +6,12 @@ export PDK = ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = protection preamp shaper postamp discriminator bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
+DRAWN = preamp shaper
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all xschem rtl test pytest signoff channel clean
+.PHONY: all xschem rtl layout extract pictures special crossings mismatch test pytest signoff channel clean
 
-all: xschem rtl
+all: xschem rtl extract
 
 xschem: $(NETLISTS)
 
@@ -18,6 +20,25 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $(notdir $<)
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# the drawn core, from the schematic netlists
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/core.py build/xschem/%.spice
+	$(KLAYOUT) -r layout/core.py -rd cell=$*
+
+# Magic's extraction of the drawn cells, with each device's fingers merged so that benches run at schematic speed
+extract: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds layout/merge.py
+	signoff extract signoff/sikel_core.toml $*
+	python3 layout/merge.py build/extracted/$*.spice $@
+
+# committed pictures of the drawn cells
+pictures: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/render.py
+	$(KLAYOUT) -r layout/render.py -rd cell=$*
 
 rtl: build/rtl/wakeup_cosim.vvp
 
@@ -44,3 +65,9 @@ channel: all
 
 clean:
 	rm -rf build
+
+# special cases at tt, recorded in doc/special_cases.md and not judged
+special: xschem rtl
+	@status=0; for bench in leakage overload pd_pulse pd_short trim_change vth_low; do \
+		signoff sim runs/special.toml $$bench --corner tt || status=1; \
+	done; exit $$status

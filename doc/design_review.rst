@@ -137,3 +137,102 @@ Second review
      - The shaper's transconductors are biased so that its time constants do not run fast at fast_hot:
        the peaking time is 28.1, 30.0 and 28.6 ns at tt, slow_cold and fast_hot.
      - ``enc`` row: 974 e at fast_hot, 3 % under the limit.
+
+Review of the first channel on transistors
+------------------------------------------
+
+The first channel was reviewed again from its netlists and records, and its rows were remeasured as the
+field measures them. The revised noise budget got one more pass by calculation. The fixes below are in
+the benches and the circuit; figures are those of the last sign-off run, listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``setplot noise2`` after each ``.noise`` went back to the first analysis, so all eight codes
+       printed code 0's noise and fast_hot read 974 e instead of 1020 e.
+     - serious
+     - Each code's integrated plot is printed right after its own ``noise``, and the ENC of every code
+       is printed beside the best one.
+     - ``noise`` bench (``enc_e_code0`` to ``enc_e_code7``); ``tests/test_noise_bench.py`` gives eight
+       codes eight different noise files and checks that each code reads its own.
+   * - L2
+     - Peaking was taken from the output's 1 % point, about 7 ns after the strip current starts, so
+       slow_cold's 37.5 ns read as 30.0 ns.
+     - serious
+     - ``peaking_ns`` runs from the start of the strip current.
+     - ``peaking`` row; ``tests/test_waveform.py`` holds a pulse whose 1 % point lies 4 ns after its
+       start.
+   * - L3
+     - With the measures mended the first channel missed ENC at fast_hot (1091 e) and peaking at
+       slow_cold (37.5 ns).
+     - serious
+     - Front end redesigned along the lever table; five attempts are recorded in
+       ``doc/design_notes.md``.
+     - ``enc`` and ``peaking`` rows at every corner.
+   * - L4
+     - The gain grew 13 % from 2,500 to 50,000 electrons through the discriminator's state-dependent
+       input capacitance on the postamp's loads.
+     - serious
+     - Discriminator with a small, constant input load and a cap_cmim on each postamp output of at
+       least five times that load.
+     - The project's ``linearity`` row, at every corner.
+   * - L5
+     - The output baseline sat at -10 to -33 mV. The Rtc return follower did not copy REF (its
+       replica diode ran at another current and hung from a copy of REF), and gm4's cascode K4A sat
+       in triode under a 2u/2u mirror diode.
+     - moderate
+     - The replica PMOS hangs from REF itself at the follower's current density, and the gm4 mirror
+       is W/L 4.
+     - The project's ``output_baseline`` row at every corner; the threshold bench prints
+       ``baseline_mv`` for each mismatch sample.
+   * - L6
+     - The wake baseline's final value was the end of an 8 us record, 1.9 us after the last pulse.
+     - moderate
+     - The channel bench runs an operating point of the awake core and holds the baseline at READY
+       against it.
+     - ``wake_baseline`` row; ``tests/test_channel.py`` puts a residual at the end of the record.
+   * - L7
+     - Code 7, the last, was the best code at fast_hot.
+     - minor
+     - Rtc is 34 k plus 26 k per code, so the best codes are 1, 3 and 6 at slow_cold, tt and
+       fast_hot.
+     - ``trim_code`` of the pulse bench at every corner and crossing.
+   * - L8
+     - ``.ci/run`` stopped when make or iverilog was missing.
+     - minor
+     - It installs both with apt, and names the tools that come with the machine's EDA image.
+     - A fresh-clone CI run.
+   * - P1
+     - ENC divided .noise by the 25,000-electron gain, 11 % above the small-signal gain.
+     - serious
+     - ENC divides by the peak of a 2,500-electron pulse at the same code, in the same deck.
+     - ``enc`` row; ``tests/test_noise_bench.py``.
+   * - P2
+     - The speed cost of noise was worked as T^-1.
+     - serious
+     - Series power scales as T^-3; every attempt was judged by simulation at the best code.
+     - ``enc`` and ``peaking`` rows.
+   * - P3
+     - The lever table did not reach its target.
+     - serious
+     - Measured: every lever lies on one line of about 3 to 4 % ENC per ns at fast_hot, and the
+       design lands near 985 e at fast_hot on the schematic, not 950 e.
+     - ``enc`` row; the attempts in ``doc/design_notes.md``.
+   * - P4
+     - cap_cmim's spread of 10 % moves the peaking time by about 8 %.
+     - serious
+     - The crossings are run and recorded; the shaper's gm3 now tracks temperature so slow_cold no
+       longer sets the peaking row.
+     - ``make crossings``, ``doc/crossings.md``.
+   * - P5
+     - A pair current that rises with temperature starved fixed fold sinks.
+     - serious
+     - The fold sinks form a mirror on the cascode branch, so they follow the pair at every corner.
+     - ``preamp_stability`` and ``enc`` rows at every corner.

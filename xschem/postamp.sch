@@ -88,12 +88,12 @@ C {lab_pin.sym} 100 660 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} -20 660 0 0 {name=l32 lab=ENB}
 T {EN low: cascode gates to VSS} 170 650 0 0 0.2 0.2 {}
 T {input pole} -40 960 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1050 0 0 {name=RIN w=0.5e-6 l=58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1050 0 0 {name=RIN w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 1020 0 1000 {lab=INP}
 C {lab_pin.sym} 0 1000 0 1 {name=l33 lab=INP}
 N 0 1080 0 1100 {lab=GP}
 C {lab_pin.sym} 0 1100 0 1 {name=l34 lab=GP}
-T {30 kohm: Ta near 4 ns with CIN and the M1 gate} 170 1040 0 0 0.2 0.2 {}
+T {2.6 kohm: input pole near 0.6 ns, the load pole filters} 170 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1230 0 0 {name=CIN model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 N 0 1200 0 1180 {lab=GP}
 C {lab_pin.sym} 0 1180 0 1 {name=l35 lab=GP}

@@ -36,12 +36,6 @@ N 620 600 700 600 {lab=TAIL}
 N 620 770 700 770 {lab=X2}
 N 620 830 700 830 {lab=F2}
 N 620 800 700 800 {lab=TAIL}
-N 600 970 600 940 {lab=F1}
-N 600 1030 600 1060 {lab=VSS}
-N 600 1170 600 1140 {lab=F2}
-N 600 1230 600 1260 {lab=VSS}
-N 600 1370 600 1340 {lab=INSENSE}
-N 600 1430 600 1460 {lab=VSS}
 N 1220 -30 1300 -30 {lab=VDD}
 N 1220 30 1300 30 {lab=D}
 N 1220 0 1300 0 {lab=VDD}
@@ -69,10 +63,6 @@ N 1200 1630 1200 1660 {lab=RLD}
 N 1220 1770 1300 1770 {lab=D}
 N 1220 1830 1300 1830 {lab=RLD}
 N 1220 1800 1300 1800 {lab=VDD}
-N 1200 1970 1200 1940 {lab=GATE}
-N 1200 2030 1200 2060 {lab=VSS}
-N 1200 2170 1200 2140 {lab=D}
-N 1200 2230 1200 2260 {lab=VSS}
 N 1820 -30 1900 -30 {lab=VDD}
 N 1820 30 1900 30 {lab=VCAS}
 N 1820 0 1900 0 {lab=VDD}
@@ -90,10 +80,9 @@ N 1800 1030 1800 1060 {lab=VSS}
 N 1820 1170 1900 1170 {lab=OUT}
 N 1820 1230 1900 1230 {lab=IN}
 N 1820 1200 1900 1200 {lab=VSS}
-N 1800 1370 1800 1340 {lab=IN}
-N 1800 1430 1800 1460 {lab=VSS}
-N 1800 1570 1800 1540 {lab=OUT}
-N 1800 1630 1800 1660 {lab=VSS}
+N 1820 1370 1900 1370 {lab=VDD}
+N 1820 1430 1900 1430 {lab=IN}
+N 1820 1400 1900 1400 {lab=VSS}
 N 2420 -30 2500 -30 {lab=VDD}
 N 2420 30 2500 30 {lab=WA}
 N 2420 0 2500 0 {lab=VDD}
@@ -242,13 +231,13 @@ C {lab_pin.sym} 580 0 0 0 {name=l22 lab=PT}
 C {lab_pin.sym} 700 30 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} 700 0 0 1 {name=l24 lab=VDD}
 T {1.0 mA, 420 fingers of MPREF} 830 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP1 l=0.13u w=640u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP1 l=0.13u w=800u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 170 0 1 {name=l25 lab=TAIL}
 C {lab_pin.sym} 580 200 0 0 {name=l26 lab=INSENSE}
 C {lab_pin.sym} 700 230 0 1 {name=l27 lab=X1}
 C {lab_pin.sym} 700 200 0 1 {name=l28 lab=TAIL}
-T {gm/Id 20 at 0.5 mA; minimum L keeps the gate small} 830 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MP2 l=0.13u w=640u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gm/Id 21 at 0.5 mA; minimum L keeps the gate small} 830 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MP2 l=0.13u w=800u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 370 0 1 {name=l29 lab=TAIL}
 C {lab_pin.sym} 580 400 0 0 {name=l30 lab=VREF}
 C {lab_pin.sym} 700 430 0 1 {name=l31 lab=X2}
@@ -266,18 +255,6 @@ C {lab_pin.sym} 580 800 0 0 {name=l38 lab=VPC}
 C {lab_pin.sym} 700 830 0 1 {name=l39 lab=F2}
 C {lab_pin.sym} 700 800 0 1 {name=l40 lab=TAIL}
 T {matched to MPC1} 830 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 940 0 1 {name=l41 lab=F1}
-C {lab_pin.sym} 600 1060 0 1 {name=l42 lab=VSS}
-T {fold wiring} 830 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1140 0 1 {name=l43 lab=F2}
-C {lab_pin.sym} 600 1260 0 1 {name=l44 lab=VSS}
-T {fold wiring} 830 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1340 0 1 {name=l45 lab=INSENSE}
-C {lab_pin.sym} 600 1460 0 1 {name=l46 lab=VSS}
-T {gate line of MP1} 830 1390 0 0 0.2 0.2 {}
 
 T {folding and load} 1150 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP3 l=0.25u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -334,14 +311,6 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l78 lab=RUNB}
 C {lab_pin.sym} 1300 1830 0 1 {name=l79 lab=RLD}
 C {lab_pin.sym} 1300 1800 0 1 {name=l80 lab=VDD}
 T {opens the load while RUN is low; 1 k of the load} 1430 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2000 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 1940 0 1 {name=l81 lab=GATE}
-C {lab_pin.sym} 1200 2060 0 1 {name=l82 lab=VSS}
-T {follower gate wiring} 1430 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2200 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 2140 0 1 {name=l83 lab=D}
-C {lab_pin.sym} 1200 2260 0 1 {name=l84 lab=VSS}
-T {sink gate wiring} 1430 2190 0 0 0.2 0.2 {}
 
 T {cascode bias and follower} 1750 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPCB l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -377,15 +346,13 @@ C {lab_pin.sym} 1900 1170 0 1 {name=l101 lab=OUT}
 C {lab_pin.sym} 1780 1200 0 0 {name=l102 lab=GATE}
 C {lab_pin.sym} 1900 1230 0 1 {name=l103 lab=IN}
 C {lab_pin.sym} 1900 1200 0 1 {name=l104 lab=VSS}
-T {common-gate follower, gm/Id 26 at 0.9 uA} 2030 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 1340 0 1 {name=l105 lab=IN}
-C {lab_pin.sym} 1800 1460 0 1 {name=l106 lab=VSS}
-T {IN wiring} 2030 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1600 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 1540 0 1 {name=l107 lab=OUT}
-C {lab_pin.sym} 1800 1660 0 1 {name=l108 lab=VSS}
-T {OUT wiring} 2030 1590 0 0 0.2 0.2 {}
+T {common-gate follower, gm/Id 27 at 0.5 uA} 2030 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MNK l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 1370 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 1780 1400 0 0 {name=l226 lab=GATE}
+C {lab_pin.sym} 1900 1430 0 1 {name=l227 lab=IN}
+C {lab_pin.sym} 1900 1400 0 1 {name=l228 lab=VSS}
+T {overload catcher: off at rest, feeds IN from VDD when GATE flies up} 2030 1390 0 0 0.2 0.2 {}
 
 T {follower bias} 2350 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPA l=0.25u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -442,10 +409,10 @@ C {lab_pin.sym} 2980 0 0 0 {name=l138 lab=PFF}
 C {lab_pin.sym} 3100 30 0 1 {name=l139 lab=OUT}
 C {lab_pin.sym} 3100 0 0 1 {name=l140 lab=VDD}
 T {source into OUT, one finger of MPFD} 3230 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3000 200 0 0 {name=RPFS w=0.5e-6 l=74.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 200 0 0 {name=RPFS w=0.5e-6 l=156e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 140 0 1 {name=l141 lab=VDD}
 C {lab_pin.sym} 3000 260 0 1 {name=l142 lab=PFX}
-T {220 k: 0.2 V sets the noise near 4kT/R} 3230 190 0 0 0.2 0.2 {}
+T {420 k: 25 nA under MNFS, which MNK makes up} 3230 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 400 0 0 {name=MPFS2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 370 0 1 {name=l143 lab=PFX2}
 C {lab_pin.sym} 2980 400 0 0 {name=l144 lab=PF}
@@ -486,10 +453,10 @@ C {lab_pin.sym} 2980 1800 0 0 {name=l164 lab=NFF}
 C {lab_pin.sym} 3100 1830 0 1 {name=l165 lab=NFX}
 C {lab_pin.sym} 3100 1800 0 1 {name=l166 lab=VSS}
 T {sink at IN, one finger of MNFD} 3230 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3000 2000 0 0 {name=RNFS w=0.5e-6 l=74.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 2000 0 0 {name=RNFS w=0.5e-6 l=148.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 1940 0 1 {name=l167 lab=NFX}
 C {lab_pin.sym} 3000 2060 0 1 {name=l168 lab=VSS}
-T {220 k: leaves 0.2 V for MNFS at IN = 0.4 V} 3230 1990 0 0 0.2 0.2 {}
+T {400 k: leaves 0.2 V for MNFS at IN = 0.4 V} 3230 1990 0 0 0.2 0.2 {}
 
 T {RUN and power-down switches} 3550 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=MSRV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -9,10 +9,10 @@ C {iopin.sym} -260 -180 0 0 {name=p1 lab=PAD}
 C {iopin.sym} -260 -150 0 0 {name=p2 lab=IN}
 C {iopin.sym} -260 -120 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -260 -90 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=20e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=40e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=PAD}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=IN}
-T {20 ohm: 0.58 nV/rtHz, 210 e at 5.3 pF} 20 -50 0 0 0.2 0.2 {}
+T {10 ohm: 0.41 nV/rtHz} 20 -50 0 0 0.2 0.2 {}
 T {20 um wide for the clamp current} 20 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M1 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=PAD}

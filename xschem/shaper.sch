@@ -66,7 +66,7 @@ C {lab_pin.sym} 100 120 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} -20 120 0 0 {name=l20 lab=EN}
 T {EN low: PMOS bias gates to VDD} 170 110 0 0 0.2 0.2 {}
 T {references} -40 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=PE l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=PE l=2u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 420 20 400 {lab=VDD}
 C {lab_pin.sym} 20 400 0 1 {name=l21 lab=VDD}
 N 20 480 20 500 {lab=REF}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 20 500 0 1 {name=l22 lab=REF}
 N 20 450 100 450 {lab=VDD}
 C {lab_pin.sym} 100 450 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} -20 450 0 0 {name=l24 lab=PB}
-T {2 uA into the REF diode} 170 440 0 0 0.2 0.2 {}
+T {3.3 uA: 2.3 uA into the REF diode, 1 uA to PR2} 170 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 630 0 0 {name=NE l=14u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 600 20 580 {lab=REF}
 C {lab_pin.sym} 20 580 0 1 {name=l25 lab=REF}
@@ -121,33 +121,15 @@ C {lab_pin.sym} 100 1530 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} -20 1530 0 0 {name=l42 lab=RUN}
 T {RUN low bypasses RG} 170 1520 0 0 0.2 0.2 {}
 T {Rtc return follower} 660 -690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=PE2 l=2u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 720 -630 720 -650 {lab=VDD}
-C {lab_pin.sym} 720 -650 0 1 {name=l43 lab=VDD}
-N 720 -570 720 -550 {lab=E2}
-C {lab_pin.sym} 720 -550 0 1 {name=l44 lab=E2}
-N 720 -600 800 -600 {lab=VDD}
-C {lab_pin.sym} 800 -600 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 680 -600 0 0 {name=l46 lab=PB}
-T {1.8 uA diode plus 1 uA replica} 870 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -420 0 0 {name=NE2 l=14u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 720 -450 720 -470 {lab=E2}
-C {lab_pin.sym} 720 -470 0 1 {name=l47 lab=E2}
-N 720 -390 720 -370 {lab=VSS}
-C {lab_pin.sym} 720 -370 0 1 {name=l48 lab=VSS}
-N 720 -420 800 -420 {lab=VSS}
-C {lab_pin.sym} 800 -420 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 680 -420 0 0 {name=l50 lab=E2}
-T {copy of the REF diode} 870 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -240 0 0 {name=PR2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 720 -270 720 -290 {lab=E2}
-C {lab_pin.sym} 720 -290 0 1 {name=l51 lab=E2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -240 0 0 {name=PR2 l=1u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 720 -270 720 -290 {lab=REF}
+C {lab_pin.sym} 720 -290 0 1 {name=l51 lab=REF}
 N 720 -210 720 -190 {lab=GR2}
 C {lab_pin.sym} 720 -190 0 1 {name=l52 lab=GR2}
-N 720 -240 800 -240 {lab=E2}
-C {lab_pin.sym} 800 -240 0 1 {name=l53 lab=E2}
+N 720 -240 800 -240 {lab=REF}
+C {lab_pin.sym} 800 -240 0 1 {name=l53 lab=REF}
 C {lab_pin.sym} 680 -240 0 0 {name=l54 lab=GR2}
-T {replica of PF2 at 1 uA} 870 -250 0 0 0.2 0.2 {}
+T {replica of PF2 at its density, hung from REF so RTN copies REF} 870 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=NR2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 -90 720 -110 {lab=GR2}
 C {lab_pin.sym} 720 -110 0 1 {name=l55 lab=GR2}
@@ -157,7 +139,7 @@ N 720 -60 800 -60 {lab=VSS}
 C {lab_pin.sym} 800 -60 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 680 -60 0 0 {name=l58 lab=IB}
 T {1 uA replica sink} 870 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=PF2 l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=PF2 l=1u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 720 90 720 70 {lab=RTN}
 C {lab_pin.sym} 720 70 0 1 {name=l59 lab=RTN}
 N 720 150 720 170 {lab=VSS}
@@ -165,7 +147,7 @@ C {lab_pin.sym} 720 170 0 1 {name=l60 lab=VSS}
 N 720 120 800 120 {lab=RTN}
 C {lab_pin.sym} 800 120 0 1 {name=l61 lab=RTN}
 C {lab_pin.sym} 680 120 0 0 {name=l62 lab=GR2}
-T {RTN follower, 10 uA, 5 kohm out} 870 110 0 0 0.2 0.2 {}
+T {RTN follower, 12 uA, 0.15 uA/um like PR2} 870 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=PS2 l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 720 270 720 250 {lab=VDD}
 C {lab_pin.sym} 720 250 0 1 {name=l63 lab=VDD}
@@ -300,12 +282,12 @@ N 1420 480 1500 480 {lab=VDD}
 C {lab_pin.sym} 1500 480 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 1380 480 0 0 {name=l120 lab=X2}
 T {mirror, diode near the OUT level} 1570 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=CF model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=CF model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 N 1400 630 1400 610 {lab=VG}
 C {lab_pin.sym} 1400 610 0 1 {name=l121 lab=VG}
 N 1400 690 1400 710 {lab=OUT}
 C {lab_pin.sym} 1400 710 0 1 {name=l122 lab=OUT}
-T {Cf 40 fF, top plate on VG} 1570 650 0 0 0.2 0.2 {}
+T {Cf 28 fF, top plate on VG; half of gm3 with it} 1570 650 0 0 0.2 0.2 {}
 T {gm4, integrator on C1} 2060 -690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=M4A l=2u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2120 -630 2120 -650 {lab=Y4A}
@@ -352,7 +334,7 @@ N 2120 120 2200 120 {lab=VSS}
 C {lab_pin.sym} 2200 120 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 2080 120 0 0 {name=l142 lab=IB}
 T {7.7 uA tail} 2270 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=P4A l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=P4A l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2120 270 2120 250 {lab=VDD}
 C {lab_pin.sym} 2120 250 0 1 {name=l143 lab=VDD}
 N 2120 330 2120 350 {lab=X4}
@@ -360,8 +342,8 @@ C {lab_pin.sym} 2120 350 0 1 {name=l144 lab=X4}
 N 2120 300 2200 300 {lab=VDD}
 C {lab_pin.sym} 2200 300 0 1 {name=l145 lab=VDD}
 C {lab_pin.sym} 2080 300 0 0 {name=l146 lab=X4}
-T {mirror} 2270 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 480 0 0 {name=P4B l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 4 keeps K4A in saturation} 2270 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 480 0 0 {name=P4B l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2120 450 2120 430 {lab=VDD}
 C {lab_pin.sym} 2120 430 0 1 {name=l147 lab=VDD}
 N 2120 510 2120 530 {lab=TC}
@@ -369,7 +351,7 @@ C {lab_pin.sym} 2120 530 0 1 {name=l148 lab=TC}
 N 2120 480 2200 480 {lab=VDD}
 C {lab_pin.sym} 2200 480 0 1 {name=l149 lab=VDD}
 C {lab_pin.sym} 2080 480 0 0 {name=l150 lab=X4}
-T {mirror} 2270 470 0 0 0.2 0.2 {}
+T {W/L 4 keeps K4A in saturation} 2270 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 660 0 0 {name=C1 model=cap_cmim w=31.4e-6 l=31.4e-6 m=1 spiceprefix=X}
 N 2100 630 2100 610 {lab=TC}
 C {lab_pin.sym} 2100 610 0 1 {name=l151 lab=TC}
@@ -385,7 +367,7 @@ C {lab_pin.sym} 2120 1000 0 1 {name=l154 lab=T3}
 N 2120 950 2200 950 {lab=VSS}
 C {lab_pin.sym} 2200 950 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 2080 950 0 0 {name=l156 lab=OUT}
-T {4.7 uS, Vov near 0.2 V for +-100 mV} 2270 940 0 0 0.2 0.2 {}
+T {3.3 uS at 0.27 uA} 2270 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1130 0 0 {name=M3B l=2u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2120 1100 2120 1080 {lab=VG}
 C {lab_pin.sym} 2120 1080 0 1 {name=l157 lab=VG}
@@ -395,7 +377,7 @@ N 2120 1130 2200 1130 {lab=VSS}
 C {lab_pin.sym} 2200 1130 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 2080 1130 0 0 {name=l160 lab=TC}
 T {4.7 uS, Vov near 0.2 V for +-100 mV} 2270 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1310 0 0 {name=M3T l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1310 0 0 {name=M3T l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2120 1280 2120 1260 {lab=T3}
 C {lab_pin.sym} 2120 1260 0 1 {name=l161 lab=T3}
 N 2120 1340 2120 1360 {lab=VSS}
@@ -403,8 +385,8 @@ C {lab_pin.sym} 2120 1360 0 1 {name=l162 lab=VSS}
 N 2120 1310 2200 1310 {lab=VSS}
 C {lab_pin.sym} 2200 1310 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 2080 1310 0 0 {name=l164 lab=IB}
-T {1 uA tail} 2270 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1490 0 0 {name=P3A l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.55 uA; wide and long so the 1:20 ratio to MB holds over corners} 2270 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1490 0 0 {name=P3A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2120 1460 2120 1440 {lab=S3A}
 C {lab_pin.sym} 2120 1440 0 1 {name=l165 lab=S3A}
 N 2120 1520 2120 1540 {lab=X3}
@@ -412,8 +394,8 @@ C {lab_pin.sym} 2120 1540 0 1 {name=l166 lab=X3}
 N 2120 1490 2200 1490 {lab=VDD}
 C {lab_pin.sym} 2200 1490 0 1 {name=l167 lab=VDD}
 C {lab_pin.sym} 2080 1490 0 0 {name=l168 lab=X3}
-T {small, keeps the mirror pole above 50 MHz} 2270 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1670 0 0 {name=P3B l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 4 for headroom at ss and -20 C} 2270 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1670 0 0 {name=P3B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2120 1640 2120 1620 {lab=S3B}
 C {lab_pin.sym} 2120 1620 0 1 {name=l169 lab=S3B}
 N 2120 1700 2120 1720 {lab=VG}
@@ -421,44 +403,44 @@ C {lab_pin.sym} 2120 1720 0 1 {name=l170 lab=VG}
 N 2120 1670 2200 1670 {lab=VDD}
 C {lab_pin.sym} 2200 1670 0 1 {name=l171 lab=VDD}
 C {lab_pin.sym} 2080 1670 0 0 {name=l172 lab=X3}
-T {small, keeps the mirror pole above 50 MHz} 2270 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2100 1850 0 0 {name=R3A w=0.5e-6 l=90e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {W/L 4 for headroom at ss and -20 C} 2270 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 1850 0 0 {name=R3A w=0.5e-6 l=180e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 1820 2100 1800 {lab=VDD}
 C {lab_pin.sym} 2100 1800 0 1 {name=l173 lab=VDD}
 N 2100 1880 2100 1900 {lab=S3A}
 C {lab_pin.sym} 2100 1900 0 1 {name=l174 lab=S3A}
-T {270 kohm: mirror noise near 4kT/R} 2270 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2100 2030 0 0 {name=R3B w=0.5e-6 l=90e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {490 kohm: mirror noise near 4kT/R} 2270 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 2030 0 0 {name=R3B w=0.5e-6 l=180e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 2000 2100 1980 {lab=VDD}
 C {lab_pin.sym} 2100 1980 0 1 {name=l175 lab=VDD}
 N 2100 2060 2100 2080 {lab=S3B}
 C {lab_pin.sym} 2100 2080 0 1 {name=l176 lab=S3B}
-T {0.2 V drop leaves headroom at slow_cold} 2270 2020 0 0 0.2 0.2 {}
+T {0.13 V drop, 0.18 V at slow_cold} 2270 2020 0 0 0.2 0.2 {}
 T {Rtc and trim} 2760 -690 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 2800 -600 0 0 {name=R0 w=0.5e-6 l=17.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -600 0 0 {name=R0 w=0.5e-6 l=12.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2800 -630 2800 -650 {lab=TC}
 C {lab_pin.sym} 2800 -650 0 1 {name=l177 lab=TC}
 N 2800 -570 2800 -550 {lab=N1}
 C {lab_pin.sym} 2800 -550 0 1 {name=l178 lab=N1}
-T {52 kohm fixed} 2970 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 -420 0 0 {name=R1 w=0.5e-6 l=8.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {34 kohm fixed} 2970 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2800 -420 0 0 {name=R1 w=0.5e-6 l=9.45e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2800 -450 2800 -470 {lab=N1}
 C {lab_pin.sym} 2800 -470 0 1 {name=l179 lab=N1}
 N 2800 -390 2800 -370 {lab=N2}
 C {lab_pin.sym} 2800 -370 0 1 {name=l180 lab=N2}
 T {26 kohm, TRIM0} 2970 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 -240 0 0 {name=R2 w=0.5e-6 l=17.48e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -240 0 0 {name=R2 w=0.5e-6 l=18.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2800 -270 2800 -290 {lab=N2}
 C {lab_pin.sym} 2800 -290 0 1 {name=l181 lab=N2}
 N 2800 -210 2800 -190 {lab=N3}
 C {lab_pin.sym} 2800 -190 0 1 {name=l182 lab=N3}
-T {52 kohm, TRIM1} 2970 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=R3 w=0.5e-6 l=35.07e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {51 kohm, TRIM1} 2970 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=R3 w=0.5e-6 l=37.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2800 -90 2800 -110 {lab=N3}
 C {lab_pin.sym} 2800 -110 0 1 {name=l183 lab=N3}
 N 2800 -30 2800 -10 {lab=RTN}
 C {lab_pin.sym} 2800 -10 0 1 {name=l184 lab=RTN}
-T {104 kohm, TRIM2} 2970 -70 0 0 0.2 0.2 {}
+T {103 kohm, TRIM2} 2970 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 120 0 0 {name=S0N l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2820 90 2820 70 {lab=N1}
 C {lab_pin.sym} 2820 70 0 1 {name=l185 lab=N1}
@@ -605,21 +587,3 @@ N 3520 1140 3600 1140 {lab=VDD}
 C {lab_pin.sym} 3600 1140 0 1 {name=l247 lab=VDD}
 C {lab_pin.sym} 3480 1140 0 0 {name=l248 lab=RUN}
 T {holds C1 at RTN while RUN is low} 3670 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 1320 0 0 {name=WVG model=cparasitic C=10f spiceprefix=X}
-N 3500 1290 3500 1270 {lab=VG}
-C {lab_pin.sym} 3500 1270 0 1 {name=l249 lab=VG}
-N 3500 1350 3500 1370 {lab=VSS}
-C {lab_pin.sym} 3500 1370 0 1 {name=l250 lab=VSS}
-T {wire load} 3670 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 1500 0 0 {name=WOUT model=cparasitic C=10f spiceprefix=X}
-N 3500 1470 3500 1450 {lab=OUT}
-C {lab_pin.sym} 3500 1450 0 1 {name=l251 lab=OUT}
-N 3500 1530 3500 1550 {lab=VSS}
-C {lab_pin.sym} 3500 1550 0 1 {name=l252 lab=VSS}
-T {wire load} 3670 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 1680 0 0 {name=WTC model=cparasitic C=10f spiceprefix=X}
-N 3500 1650 3500 1630 {lab=TC}
-C {lab_pin.sym} 3500 1630 0 1 {name=l253 lab=TC}
-N 3500 1710 3500 1730 {lab=VSS}
-C {lab_pin.sym} 3500 1730 0 1 {name=l254 lab=VSS}
-T {wire load} 3670 1670 0 0 0.2 0.2 {}

@@ -53,3 +53,36 @@ stretched the peaking time to 33.4 ns, too close to 36 ns at slow_cold (scratch 
 trim code 3). The rework was therefore reverted, and the first-cut discriminator stays. The fix must fix
 the output pole with a capacitor of its own and recentre the shaper's time constants together with it, so
 the expansion stands in the open items.
+
+## Noise against speed: the redesign of the front end
+
+Measured as the field measures them (peaking from the start of the current, each trim code's own .noise,
+ENC by the gain of a 2,500-electron pulse), the first channel gave 906, 736 and 1091 e with peaking times
+of 35.2, 37.5 and 35.7 ns at tt, slow_cold and fast_hot (scratch runs of the schematic at the best codes
+3, 1 and 7). So it missed the ENC row at fast_hot and the peaking row at slow_cold. Splitting the corners
+showed where slow_cold loses its time at tt code 3: cold alone saves 2.9 ns, while ss with 1.14 V adds
+1.8 ns, wcs resistors 1.9 ns and wcs capacitors 1.8 ns. Of the resistors, the rhigh that sets the
+follower's bias current is worth 0.8 ns at wcs, and the postamp's input pole another part.
+
+Every lever we tried moved the design along one line, about 3 to 4 % of ENC per ns of peaking time at
+fast_hot. The attempts, each at the best code of each corner on the schematic (ENC in e, peaking in ns,
+tt / slow_cold / fast_hot):
+
+| attempt | change | ENC | peaking |
+|---|---|---|---|
+| first channel | | 906 / 736 / 1091 | 35.2 / 37.5 / 35.7 |
+| 1 | protection 10 ohm, input pair 800 um, postamp input pole halved | 950 / 768 / 1138 | 33.2 / 35.2 / 34.2 |
+| 2 | as 1, with longer fold sources and more sink degeneration | 941 / 763 / 1124 | 33.4 / 35.0 / 35.2 |
+| 3 | as 1, with the follower's bias current halved and the input pole removed | 926 / 752 / 1079 | 32.8 / 34.4 / 34.8 |
+| 4 | as 3, with gm3 and Cf halved together | 834 / 652 / 1000 | 34.3 / 37.7 / 35.0 |
+| 5 | as 4, with gm3's tail mirrored accurately and its load widened | 905 / 795 / 986 | 33.0 / 35.0 / 35.6 |
+
+Attempt 4 showed why the shaper spread the corners. gm3's tail was a 0.5 um wide device mirrored from
+2 um fingers, and its current ran from 0.37 uA at slow_cold to 0.65 uA at fast_hot, while its 0.3 um
+load mirror left the pair little headroom at ss and -20 C. A 2u/12u tail holds 0.52 to 0.64 uA, and
+the gain now stays within 5 % over the corners. More input-pair current (+15 % and +30 %) bought less
+than the trade line, because the fold sinks lose headroom and slow the input loop.
+
+The levers of the budget (pair current, fold and follower sources, gm3) are each worth a few percent at
+fixed peaking time, well short of the 25 % that fast_hot needs to reach 950 e with peaking under 35 ns.
+We keep attempt 5, which puts ENC at fast_hot on the limit with the peaking row met at every corner.
