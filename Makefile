@@ -71,3 +71,15 @@ special: xschem rtl
 	@status=0; for bench in leakage overload pd_pulse pd_short trim_change vth_low; do \
 		signoff sim runs/special.toml $$bench --corner tt || status=1; \
 	done; exit $$status
+
+# each block's shortest bench once at the crossings of the specification's ranges, on the drawn core
+CROSSINGS = slow_cold fast_hot_low slow_cold_bcs fast_hot_wcs
+crossings: all
+	@status=0; for corner in $(CROSSINGS); do for bench in preamp_loop shaper_loop pulse noise channel; do \
+		signoff sim runs/crossings.toml $$bench --corner $$corner || status=1; \
+	done; done; exit $$status
+
+# 30 fixed-seed mismatch samples at tt, on the schematic to keep the run to an hour on 8 cores
+mismatch: all
+	signoff sim signoff/sikel_strip.toml pulse --corner tt --samples 30 --schematic
+	signoff sim signoff/sikel_strip.toml channel --corner tt --samples 30 --schematic

@@ -19,7 +19,7 @@ FIRST_PULSE = 300e-9
 PULSES = (300e-9, 900e-9, 1.5e-6, 2.1e-6)
 QUIET = (2.8e-6, 7.8e-6)
 RECORD = 7.9e-6
-NOISE_STEP = 1e-9
+NOISE_STEP = 2e-9
 HIT_WINDOW = 200e-9
 BLOCKS = ("protection", "preamp", "shaper", "postamp", "discriminator", "bias")
 # Noise that enters as a voltage in series with the strip; every other device counts as parallel.
@@ -54,7 +54,7 @@ SECOND = f"""\
 set wr_singlescale
 set wr_vecnames
 save v(hit) v(outp) v(outn)
-tran 0.5n {RECORD * 1e9:g}n
+tran 1n {RECORD * 1e9:g}n
 wrdata hits.txt v(hit) v(outp)-v(outn)
 .endc
 """

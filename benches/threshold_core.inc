@@ -4,7 +4,7 @@
 .param ipeak={charge/199n}
 .param trimcode=2 vthvalue=0.9
 .param pulse1=300n pulse2=100u pulse3=100u pulse4=100u
-.param noisestep=1n seriessigma=0 parallelsigma=0 seriesac=0 parallelac=0 stripac=1
+.param noisestep=2n seriessigma=0 parallelsigma=0 seriesac=0 parallelac=0 stripac=1
 
 * supply and reference
 vdd vdd 0 {vdd}

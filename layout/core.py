@@ -22,13 +22,15 @@ TV1, TM1 = (125, 0), (126, 0)
 LABEL = (30, 25)
 
 GAP = 600  # between blocks in a row, nm
+APART = 2000  # at least, between the straps of two sensitive nets in neighbouring blocks
 WELL_GAP = 2500  # between n-wells on different nets, also between bands
 TAP_EVERY = 15000  # LU.a and LU.b: every diffusion within 20 um of a tie
 TRACK, TRACK_SPACE = 240, 360
 QUIET_SPACE = 800  # beside a track that carries a sensitive net
+SHIELD_FROM = 15000  # side by side for longer than this, two sensitive nets get a shield between
 SPINE, SPINE_SPACE = 300, 500
-WIDE = {"VDD": 2000, "VSS": 2000, "TAIL": 1000}  # tracks that carry the bias currents
-SHIELD = "VSS"
+WIDE = {"VDD": 1000, "VSS": 1000, "TAIL": 1000}  # tracks that carry the bias currents
+RAILS = ("VSS", "VDD")  # what a shield track is tied to, in order of choice
 BEND_SPACE = 0.18  # um between the stripes of a bent resistor
 WIDTH_DELTA = {"rhigh": -0.04, "rppd": 0.006, "rsil": 0.0}  # the model's weff - w, um
 
@@ -44,38 +46,39 @@ def split(a, unit, part=None):
 
 
 # Bands from top to bottom, each (upper row, lower row). The sensitive nets get short tracks with a
-# grounded track between any two of them that run side by side. Resistors are bent into stripes of at
-# most `stripe` um; devices the plan does not name go at the ends of the last band's rows.
+# grounded track between any two of them that run side by side. Resistors are bent into stripes of
+# about `stripe` um. Devices the plan does not name go at the ends of the last band's rows.
 PLANS = {
     "shaper": {
         "stripe": 32,
-        "sensitive": {"VG", "OUT", "TC", "X3", "S3A", "S3B", "X4", "REFG", "T3", "T4", "Y4A", "Y4B",
-                      "X2", "Y2A", "Y2B", "T2"},
+        "sensitive": {"VG", "OUT", "TC", "X3", "S3A", "S3B", "X4", "REFG", "T3", "T4", "Y4A", "Y4B"},
+        "lean": {"VG": 99, "OUT": 98},  # both beside the switches and Cf in the upper row
         "bands": [
-            (["XRG", "XCREFG", "XSGP", pair("XP2A", "XP2B"), "XSFP", "XCF", pair("XP3A", "XP3B"), "XR3A", "XR3B",
-              pair("XP4A", "XP4B"), "XSCP", "XR0", "XC1"],
-             ["XSGN", pair("XM2A", "XM2B", 1, 1), pair("XK2A", "XK2B", 1), "XSFN", pair("XM3A", "XM3B"),
-              pair("XM4A", "XM4B"), pair("XK4A", "XK4B"), "XM4T", "XSCN", "XM3T", "XM2T"]),
+            (["XRG", "XCREFG", "XSGP", pair("XP2A", "XP2B"), "XSFP", "XSFN", "XCF", pair("XP3A", "XP3B"),
+              "XR3A", "XR3B", "XR0", "XC1"],
+             ["XSGN", pair("XM2A", "XM2B", 1, 1), pair("XK2A", "XK2B", 1), pair("XM3A", "XM3B"), "XM3T",
+              pair("XM4A", "XM4B"), "XM4T", pair("XK4A", "XK4B"), pair("XP4A", "XP4B"), "XSCP", "XSCN"]),
             (["XCREF", "XPE", "XPPB", "XPPBSW", "XPC", "XPS2", "XPR2", "XPF2", "XSRP", "XS0P", "XS1P", "XS2P",
               "XI0P", "XI1P", "XI2P", "XRVC", "XR1", "XR2", "XR3"],
-             ["XNE", "XMB", "XMBSW", "XMPB", "XNR2", "XGR2SW", "XNC", "XVCSW", "XSRN", "XS0N", "XS1N", "XS2N",
-              "XI0N", "XI1N", "XI2N"]),
+             ["XM2T", "XNE", "XMB", "XMBSW", "XMPB", "XNR2", "XGR2SW", "XNC", "XVCSW", "XSRN", "XS0N", "XS1N",
+              "XS2N", "XI0N", "XI1N", "XI2N"]),
         ],
     },
     "preamp": {
-        "stripe": 28,
+        "stripe": 30,
         "sensitive": {"IN", "INSENSE", "GATE", "D", "OUT", "F1", "F2", "X1", "X2"},
         "bands": [
             ([split("XMPT", 42, (0, 2))], [split("XMPT", 42, (1, 2))]),
             ([pair("XMP1", "XMP2", 8, 2)],
-             ["XMPREF", "XMSB2", "XMSE7", "XMSE8", "XMPCB", "XMPA", "XMPFD", "XMPFS2", "XMSB3", "XMSE9", "XMSE10"]),
-            ([pair("XMPC1", "XMPC2", 8), pair("XMNS1", "XMNS2", 3, 0, (0, 2)), "XMPRS", "XRL"],
-             [pair("XMNC1", "XMNC2", 1), pair("XMNS1", "XMNS2", 3, 0, (1, 2)), pair("XMP3", "XMP4", 1), "XMNF",
-              "XMSRG", "XMSE2", "XMPFS", "XMNFS", "XMSRV", "XMSEI"]),
-            (["XCFP", "XCFPF", "XCFNF", "XRFP", "XRFPF", "XRFNF", "XRPFS", "XRNFS", "XRNP", "XRCB1", "XRCB2", "XRIB",
-              "XRPFD", "XRPFS2", "XRNFD", "XRW"],
-             ["XCCB", "XCPC", "XMNIB", "XMNP", "XMNCB", "XMNWA", "XMNWB", "XMNFD", "XMSB4", "XMSE1", "XMSE3",
-              "XMSE4", "XMSE5", "XMSE6", "XRS1", "XRS2"]),
+             [pair("XMPC1", "XMPC2", 8), "XMPREF", "XMSB2", "XMSE7", "XMSE8", "XMPCB", "XMPA", "XMPFD", "XMPFS2",
+              "XMSB3", "XMSE9", "XMSE10"]),
+            ([pair("XMP3", "XMP4", 2), pair("XMNC1", "XMNC2", 1), "XMPRS", "XRL", "XMSE2", "XMSRG", "XMNF", "XMNK",
+              "XMPFS", "XMNFS", "XMSRV", "XMSEI"],
+             ["XRS1", pair("XMNS1", "XMNS2", 10), "XRS2"]),
+            (["XCCB", "XCPC", "XCFP", "XCFPF", "XCFNF", "XRFP", "XRFPF", "XRFNF", "XRPFS", "XRNFS", "XRNP", "XRCB1",
+              "XRCB2", "XRIB", "XRPFD", "XRPFS2", "XRNFD", "XRW"],
+             ["XMNIB", "XMNP", "XMSE1", "XMNCB", "XMSE3", "XMNWA", "XMNWB", "XMNFD", "XMSB4", "XMSE4", "XMSE5",
+              "XMSE6"]),
         ],
     },
 }
@@ -156,13 +159,14 @@ class Block:
 cache = {}
 
 
-def mos_cell(model, finger, length, fingers):
-    """The kit's transistor with its drains joined below it, its gates below those and its sources above it."""
-    key = (model, finger, length, fingers)
+def mos_cell(model, finger, length, fingers, spread=0):
+    """The kit's transistor with its drains joined below it, its gates below those and its sources above it.
+    spread moves the gate's strap left and the drain's right by that much, away from the source's."""
+    key = (model, finger, length, fingers, spread)
     if key in cache:
         return cache[key]
     device = pcell(model[-4:], w=finger * fingers, l=length, ng=fingers)
-    cell = layout.create_cell(f"{model[-4:]}_{finger:g}x{fingers}_{length:g}".replace(".", "p"))
+    cell = layout.create_cell(f"{model[-4:]}_{finger:g}x{fingers}_{length:g}{'s' * bool(spread)}".replace(".", "p"))
     cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
     strips, gates, active = shapes(device, M1), shapes(device, POLY), shapes(device, ACTIV)
     low = min(min(box.bottom for box in strips + active), min(box.bottom for box in gates) + 180)
@@ -170,7 +174,7 @@ def mos_cell(model, finger, length, fingers):
     left, right = strips[0].left - 130, strips[-1].right + 130
 
     # drains and sources, every other strip
-    rect(cell, M1, left, low - 460, right, low - 200)
+    rect(cell, M1, left, low - 460, right + spread, low - 200)
     rect(cell, M1, left, high + 200, right, high + 460)
     for n, strip in enumerate(strips):
         if n % 2:
@@ -178,37 +182,40 @@ def mos_cell(model, finger, length, fingers):
         else:
             rect(cell, M1, strip.left, strip.top, strip.right, high + 460)
 
-    # Gates joined in poly with one contact at the left end: a Metal1 bar along the drain bus
-    # would add its coupling to the drain on every finger.
-    for gate in gates:
-        rect(cell, POLY, gate.left, low - 640, gate.right, gate.bottom)
-    rect(cell, POLY, min(-650, gates[0].left - 150), low - 940, gates[-1].right + 150, low - 640)
-    rect(cell, CONT, -580, low - 870, -420, low - 710)
-    rect(cell, M1, -750, low - 920, -250, low - 660)
+    # Gates joined by a poly bar under the drain bus, with one contact at its left end: a Metal1 bar
+    # would add its coupling to the drain on every finger, and a bar below the bus more poly.
+    bar = min(gate.bottom for gate in gates)
+    rect(cell, POLY, min(-650 - spread, gates[0].left - 150), bar - 300, gates[-1].right + 150, bar)
+    rect(cell, CONT, -580 - spread, bar - 230, -420 - spread, bar - 70)
+    rect(cell, M1, -750 - spread, bar - 280, -250 - spread, bar - 20)
 
     # a strap for each terminal, and one more every eight fingers
-    pins = [(-500, low - 790, M1, "g")]
+    pins = [(-500 - spread, bar - 150, M1, "g")]
     pins += [(strip.center().x, low - 330 if n % 2 else high + 330, M1, "sd"[n % 2])
-             for n, strip in enumerate(strips) if n % 8 < 2]
+             for n, strip in enumerate(strips) if n % 8 < 2 and not (spread and n % 2)]
+    if spread:
+        pins.append((right + spread - 200, low - 330, M1, "d"))
     cache[key] = cell, pins
     return cache[key]
 
 
 def mos_block(model, finger, length, fingers, drain, gate, source, body):
-    cell, pins = mos_cell(model, finger, length, fingers)
+    spread = 700 if fingers < 3 and len({drain, gate, source} & SENSITIVE) > 1 else 0
+    cell, pins = mos_cell(model, finger, length, fingers, spread)
     return Block(cell, pins, {"d": drain, "g": gate, "s": source}, body)
 
 
 def resistor_block(name):
-    """A resistor as one PCell bent into an even number of stripes, both ends towards the channel.
+    """A resistor as one PCell bent into an even number of stripes, both ends towards the channel, or
+    a short one straight.
 
     A bend has less resistance than its centre line, and LVS holds the centre line to 1 % of the
     schematic's l, so we lengthen it by up to 0.9 % to win back what the bends lose.
     """
     device = DEVICES[name]
     model, width, length = device["model"], device["w"] * 1e6, device["l"] * 1e6
-    stripes = math.ceil(length / PLAN["stripe"])
-    bends = stripes + stripes % 2 - 1 if stripes > 1 else 0
+    stripes = 2 * max(1, round(length / PLAN["stripe"] / 2)) if length > PLAN["stripe"] else 1
+    bends = stripes - 1
     loss = 2 * width - 2 / 1.85 * (width + WIDTH_DELTA[model])
     centre = min(length + bends * loss, length * 1.009)
     piece = nm((centre - bends * (2 * width + BEND_SPACE)) / (bends + 1)) / 1000
@@ -297,12 +304,16 @@ def blocks(item):
         raise RuntimeError(f"{a}: the script draws no {model}")
     first = transistor_units(a, unit)
     second = transistor_units(b, unit) if b in DEVICES else []
+    if part:
+        # each row takes its share of both devices, the rows starting with alternate ones
+        n, count = part
+        first, second = (units[len(units) * n // count:len(units) * (n + 1) // count] for units in (first, second))
+        if n % 2 and second:
+            first, second = second, first
     order = []
     for n in range(max(len(first), len(second))):
         both = [*first[n:n + 1], *second[n:n + 1]]
         order += both[::-1] if n % 2 else both
-    if part:
-        order = order[len(order) * part[0] // part[1]:len(order) * (part[0] + 1) // part[1]]
     for n, block in enumerate(order):
         block.joined = bool(second) and n % 2 == 1  # a tap between AB and BA leaves the centroids together
     if dummies:
@@ -319,6 +330,12 @@ def row(items):
 
     def put(block):
         nonlocal cursor
+        before = groups[-1][1][-1] if groups[-1][1] else None
+        if before:
+            # the gap that sensitive straps on either side need, from the pins nearest the joint
+            ends = [(before.x + x, before.nets[role]) for x, *_, role in before.pins if before.nets[role] in SENSITIVE]
+            starts = [(x - block.box.left, block.nets[role]) for x, *_, role in block.pins if block.nets[role] in SENSITIVE]
+            cursor += max([0] + [APART - (cursor + x - end) for end, net in ends for x, other in starts if net != other])
         block.x = cursor - block.box.left
         cursor = block.x + block.box.right + GAP
         groups[-1][1].append(block)
@@ -370,7 +387,7 @@ bands = [Band(upper + [name for name in rest if DEVICES[name]["model"].endswith(
 
 
 # spines: the nets of more than one band, on the side nearer their pins
-right = max(block.x + block.box.right for band in bands for placed in band.rows for block in placed)
+reach = max(block.x + block.box.right for band in bands for placed in band.rows for block in placed)
 spines = {}
 for side in ("left", "right"):
     nets = []
@@ -378,21 +395,22 @@ for side in ("left", "right"):
         if sum(net in band.nets for band in bands) > 1:
             middle = sum(x for band in bands for x, name, _ in band.pins if name == net) / \
                      sum(name == net for band in bands for _, name, _ in band.pins)
-            if (middle < right / 2 or net in WIDE) == (side == "left"):
+            if (middle < reach / 2 or net in WIDE) == (side == "left"):
                 nets.append(net)
-    # a quiet spine between two sensitive ones
+    # sensitive spines nearest the rows, each with a quiet one beyond it
     quiet = [net for net in nets if net not in SENSITIVE]
     loud = [net for net in nets if net in SENSITIVE]
-    nets = [net for pair_ in zip(loud, quiet) for net in pair_] + loud[len(quiet):] + quiet[len(loud):]
-    edge = -2500 if side == "left" else right + 2500
-    for net in nets:
+    nets = [net for twins in zip(loud, quiet) for net in twins] + loud[len(quiet):] + quiet[len(loud):]
+    edge = -2500 if side == "left" else reach + 2500
+    for net, after in zip(nets, nets[1:] + [None]):
         width = WIDE.get(net, SPINE)
         centre = edge - width // 2 if side == "left" else edge + width // 2
         spines[net] = centre, width
-        edge = centre - width // 2 - SPINE_SPACE if side == "left" else centre + width // 2 + SPINE_SPACE
+        space = QUIET_SPACE * 2 if {net, after} & SENSITIVE else SPINE_SPACE
+        edge = centre - width // 2 - space if side == "left" else centre + width // 2 + space
 
 
-# channels: tracks packed left to right, a grounded track between sensitive ones that run side by side
+# channels
 def overlap(a, b):
     return min(a[1], b[1]) - max(a[0], b[0])
 
@@ -407,41 +425,61 @@ def channel(band):
         if net in spines:
             low, high = spans[net]
             spans[net] = min(low, spines[net][0]), max(high, spines[net][0])
-    rows = []  # [[net, low, high], ...], end, width
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-        width = WIDE.get(net, TRACK)
-        free = [track for track in rows if track[1] + 1500 < low and width == TRACK == track[2]]
-        if free:
-            free[0][0].append([net, low - 400, high + 400])
-            free[0][1] = high
-        else:
-            rows.append([[[net, low - 400, high + 400]], high, width])
-    rows.sort(key=lambda track: sum(weight[net] for net, *_ in track[0]) / sum(
-        sum(name == net for _, name, _ in band.pins) for net, *_ in track[0]))
+    def lean(track):
+        """Its pins above less those below, which orders the tracks for the fewest crossings of straps,
+        unless the plan puts a net elsewhere."""
+        leans = PLAN.get("lean", {})
+        return max([leans.get(net, -999) for net, *_ in track[0]] + [sum(weight[net] for net, *_ in track[0])])
 
-    # shields
-    shielded = [rows[0]]
-    for track in rows[1:]:
-        clashes = [(max(a[1], b[1]), min(a[2], b[2])) for a in shielded[-1][0] for b in track[0]
-                   if a[0] in SENSITIVE and b[0] in SENSITIVE and overlap(a[1:], b[1:]) > -1000]
-        if clashes:
+    # nets packed end to end onto tracks in order of lean
+    rows = []  # [[net, low, high], ...], width
+    for net in sorted(spans, key=lambda net: (PLAN.get("lean", {}).get(net, weight[net]), spans[net])):
+        segment, width = [net, spans[net][0] - 400, spans[net][1] + 400], WIDE.get(net, TRACK)
+        free = [track for track in rows[-2:] if width == TRACK == track[1]
+                and all(overlap(segment[1:], other[1:]) < -700 for other in track[0])]
+        if free:
+            free[0][0].append(segment)
+        else:
+            rows.append([[segment], width])
+
+    def clash(one, other):
+        """Where sensitive nets of two neighbouring tracks run side by side."""
+        return [(max(a[1], b[1]), min(a[2], b[2])) for a in one[0] for b in other[0]
+                if a[0] in SENSITIVE and b[0] in SENSITIVE and overlap(a[1:], b[1:]) > -1000]
+
+    # Tracks go from the lower row's nets up to the upper row's, except that a track is passed over for
+    # one of the next few where it would run a sensitive net beside another. What still clashes gets a
+    # grounded shield between, or only a wider gap where the two run side by side for a short way.
+    rows.sort(key=lean)
+    stacked = []
+    while rows:
+        track = next((track for track in rows[:4] if not stacked or not clash(stacked[-1], track)), rows[0])
+        rows.remove(track)
+        clashes = clash(stacked[-1], track) if stacked else []
+        if sum(high - low for low, high in clashes) > SHIELD_FROM:
             low, high = min(low for low, _ in clashes) - 1000, max(high for _, high in clashes) + 1000
-            ties = [x for x, net, _ in band.pins if net == SHIELD]
-            if not ties:
-                raise RuntimeError(f"band {bands.index(band)}: no {SHIELD} pin to hold a shield")
+            rail = next(net for net in RAILS + (None,) if net is None or net in band.nets)
+            if rail is None:
+                raise RuntimeError(f"band {bands.index(band)}: no rail to hold a shield")
+            ties = [x for x, net, _ in band.pins if net == rail]
             if not any(low <= x <= high for x in ties):
                 nearest = min(ties, key=lambda x: min(abs(x - low), abs(x - high)))
                 low, high = min(low, nearest - 400), max(high, nearest + 400)
-            shielded.append([[[SHIELD, low, high]], high, TRACK])
-        shielded.append(track)
+            stacked.append([[[rail, low, high]], TRACK])
+        elif clashes:
+            stacked.append(None)
+        stacked.append(track)
 
     band.tracks, height, previous = {}, 0, False
-    for track in shielded:
+    for track in stacked:
+        if track is None:
+            height += QUIET_SPACE
+            continue
         loud = any(net in SENSITIVE for net, *_ in track[0])
         height += QUIET_SPACE if loud or previous else TRACK_SPACE
         for net, low, high in track[0]:
-            band.tracks.setdefault(net, []).append((height + track[2] // 2, low, high, track[2]))
-        height += track[2]
+            band.tracks.setdefault(net, []).append((height + track[1] // 2, low, high, track[1]))
+        height += track[1]
         previous = loud
     band.height = height + TRACK_SPACE
 

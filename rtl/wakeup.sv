@@ -6,7 +6,7 @@
 
 module wakeup #(
     parameter int RUN_CYCLES   = 24,
-    parameter int READY_CYCLES = 32
+    parameter int READY_CYCLES = 48
 ) (
     input  logic clk,
     input  logic pd,

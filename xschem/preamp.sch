@@ -257,13 +257,13 @@ C {lab_pin.sym} 700 800 0 1 {name=l40 lab=TAIL}
 T {matched to MPC1} 830 790 0 0 0.2 0.2 {}
 
 T {folding and load} 1150 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP3 l=0.25u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP3 l=0.25u w=14u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l48 lab=PT}
 C {lab_pin.sym} 1300 30 0 1 {name=l49 lab=D}
 C {lab_pin.sym} 1300 0 0 1 {name=l50 lab=VDD}
-T {17 uA cascode current, 7 fingers of MPREF} 1430 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MP4 l=0.25u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {36 uA cascode branch: MNC1 keeps the signal against the sinks} 1430 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MP4 l=0.25u w=14u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=l52 lab=PT}
 C {lab_pin.sym} 1300 230 0 1 {name=l53 lab=GATE}

@@ -282,12 +282,12 @@ N 1420 480 1500 480 {lab=VDD}
 C {lab_pin.sym} 1500 480 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 1380 480 0 0 {name=l120 lab=X2}
 T {mirror, diode near the OUT level} 1570 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=CF model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=CF model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 N 1400 630 1400 610 {lab=VG}
 C {lab_pin.sym} 1400 610 0 1 {name=l121 lab=VG}
 N 1400 690 1400 710 {lab=OUT}
 C {lab_pin.sym} 1400 710 0 1 {name=l122 lab=OUT}
-T {Cf 28 fF, top plate on VG; half of gm3 with it} 1570 650 0 0 0.2 0.2 {}
+T {Cf 27 fF, top plate on VG; half of gm3 with it} 1570 650 0 0 0.2 0.2 {}
 T {gm4, integrator on C1} 2060 -690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=M4A l=2u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2120 -630 2120 -650 {lab=Y4A}

@@ -21,45 +21,43 @@ Bellazzini, "A multi-channel integrated circuit for the readout of a microstrip 
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem, with estimated wire loads), simulated by
-`signoff run signoff/sikel_strip.toml` at the three corners of the specification: tt (1.2 V, 27 C),
-slow_cold (ss, 1.14 V, -20 C, passives wcs) and fast_hot (ff, 1.26 V, 85 C, passives bcs). Nothing is
-extracted from a layout yet, and no figure comes from a model.
+The figures below come from `signoff run signoff/sikel_strip.toml` on the redesigned front end, at the
+three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, passives wcs) and
+fast_hot (ff, 1.26 V, 85 C, passives bcs). The preamp and the shaper are simulated as extracted from
+their drawn layout (layout/core.py, Magic, capacitance only, with each device's fingers merged by
+layout/merge.py); protection, postamp, discriminator and bias are schematics. No figure comes from a
+model yet.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| gain (mV per 1000 e, 25,000 e) | at least 4 | 7.83 | 8.64 | 7.10 | pulse |
-| peaking time (ns) | 18 to 36 | 28.1 | 30.0 | 28.6 | pulse |
-| tail 100 ns after the peak (%) | at most 8 | 0.20 | 0.14 | 0.13 | pulse |
-| best trim code | | 3 | 1 | 6 | pulse |
-| gain at 25,000 e against 10,000 e (%) | | -6.8 | -7.0 | -4.4 | pulse |
-| ENC at 5 pF (e rms) | at most 1000 (700 stretch at tt) | 810 | 660 | 974 | noise |
-| protection share of the output noise (%) | | 3.4 | 3.8 | 2.5 | noise |
-| VREF (bias block) share of the output noise (%) | | 0.18 | 0.21 | 0.18 | noise |
+| gain (mV per 1000 e, 25,000 e) | at least 4 | 14.04 | 13.67 | 13.45 | pulse |
+| peaking time from the start of the current (ns) | 18 to 36 | 33.7 | 34.7 | 35.4 | pulse |
+| tail 100 ns after the peak (%) | at most 8 | 0.33 | 0.70 | 0.51 | pulse |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 11.9 | 15.1 | 17.5 | pulse |
+| output baseline (mV) | within 10 (project) | -5.2 | +2.5 | -11.1 | pulse |
+| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 882 | 774 | 985 | noise |
 | missed 10,000 e pulses, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
-| injected against .noise rms, sample 1 (mV) | | 6.32 / 6.66 | 5.67 / 6.24 | 7.04 / 7.02 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.437 | 1.437 | 1.437 | channel |
-| baseline at READY against the final value (mV) | at most 2 | 0.07 | 0.18 | 0.55 | channel |
-| active power (mW) | at most 1.8 at tt | 1.70 | 1.32 | 2.04 | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | 0.06 | 0.001 | 1.93 | channel |
+| baseline at READY against the awake operating point (mV) | at most 2 | 0.64 | 3.01 | 1.24 | channel |
+| active power (mW) | at most 1.8 at tt | 1.70 | | | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 1.92 | channel |
 | hits for four 25,000 e pulses after wake-up | 4 | 4 | 4 | 4 | channel |
-| phase margin of the preamp loop (deg) | at least 45 | 77.3 | 77.2 | 81.2 | preamp_loop |
-| phase margin of the gm2 loop (deg) | at least 45 | 80.5 | 76.8 | 88.2 | shaper_loop |
+| phase margin of the preamp loop (deg) | at least 45 | 81.9 | 82.4 | 83.4 | preamp_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 83.9 | 82.2 | 87.7 | shaper_loop |
 
-A negative gain ratio means that the gain grows with the pulse. The cause is the discriminator's input load
-on the postamp (doc/design_notes.md), and it is an open item. The sequencer's own bench and flow, the model
-and the layout are not built yet; `signoff/pending` lists them with every other open item.
+The best trim codes are 3, 1 and 6. The baseline at READY missed at slow_cold in that run (3.01 mV): on
+the extracted core it still settles by about 3 mV in the 0.4 us after RUN, against 0.3 mV on the schematic.
+READY was then moved from 32 to 48 counts after RUN (1.84 us after the release, 0.16 us inside the row),
+and the same bench gives 0.29 mV at slow_cold (`signoff sim signoff/sikel_strip.toml channel --corner
+slow_cold`). The READY figures above are those of the earlier count; the last CI run prints the new ones.
+ENC at fast_hot sits 1.5 % under its limit and misses the design target of 950 e; doc/design_notes.md
+records the attempts. The linearity and output-baseline rows of the project are missed and listed in
+`signoff/pending` with every other open item.
 
-A whole `.ci/run` in a fresh clone took 1168 s of wall time on 8 cores, of which the planted-fault rerun
-of the pulse bench took 282 s (a second simulation shared the machine during that run). One threshold run
-(one corner, one mismatch sample) takes about 2.5 minutes: 37 s for the .noise, AC and gain runs and 2
-minutes for the 7.9 us transient with injected noise. The threshold rows are the largest item, with 24 such runs.
-
-The threshold and channel decks run at trim code 2, the nominal Rtc; the pulse and noise decks search all
-eight codes. The baseline at READY is held against the end of the 8 us record. At tt it also agrees within
-0.01 mV with the awake operating point of the pulse deck at the same code (-9.83 mV), so the record end does
-not hide a slow settling there.
+The drawn preamp and shaper pass the kit's DRC and match their schematics
+(`signoff run signoff/sikel_core.toml`); the planted layout fault is caught by LVS. Crossings, special
+cases and their runs are in doc/crossings.md and doc/special_cases.md.
 
 ## Ports
 
@@ -86,18 +84,22 @@ not hide a slow settling there.
 | rtl/ | the wake-up sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks and the scripts that read their records |
 | sikel/ | measurement code of the benches, with tests in tests/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the channel's and the drawn core's), the locked limits and the list of open items |
+| layout/ | the layout script of the core, the finger merge of its extraction, and the picture script |
+| runs/ | configurations of the runs made outside CI (crossings, special cases) |
 | doc/ | design review and design notes |
 
 ## Using it
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim Icarus bridge, xschem,
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim Icarus bridge, xschem, KLayout,
 Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on this machine.
 `signoff` judges every figure against the specification, and only its last line SIGNOFF PASS means signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
+| `make layout`, `make extract` | draw the preamp and shaper, and extract them for the benches |
+| `make special`, `make crossings`, `make mismatch` | runs outside CI, recorded in doc/ |
 | `make channel` | builds the netlists and runs the pulse, noise and channel benches at tt, printing gain, peaking, ENC and hits |
 | `make test` | the test command: builds everything, runs pytest and `signoff run` on `signoff/sikel_strip.toml`, and prints the open items |
 

@@ -86,3 +86,35 @@ than the trade line, because the fold sinks lose headroom and slow the input loo
 The levers of the budget (pair current, fold and follower sources, gm3) are each worth a few percent at
 fixed peaking time, well short of the 25 % that fast_hot needs to reach 950 e with peaking under 35 ns.
 We keep attempt 5, which puts ENC at fast_hot on the limit with the peaking row met at every corner.
+
+## The output baseline followed the Rtc return and gm4's mirror
+
+The baseline of V(OUTP) - V(OUTN) moved with the trim code, from -58 mV at code 0 to -11 mV at code 7 at
+fast_hot, which points at the return node of Rtc. RTN was a PMOS follower of a replica of REF, but the
+replica diode ran at another current than REF's own and its level-shift PMOS at a lower current density
+than the follower, so RTN sat 12 mV below REF at fast_hot and 14 mV above it at slow_cold. The replica PMOS
+now hangs from REF itself, at the follower's current density, and the copy of the REF diode is gone. The
+second cause was gm4's cascode K4A: a 2u/2u mirror diode left it 40 mV of drain-source voltage, so M4A and
+M4B saw different drain voltages. The mirror is now 8u/2u. The baseline at the best code moved from -10,
+-9 and -20 mV to -4, +3 and -10 mV at tt, slow_cold and fast_hot (scratch runs of the schematic).
+
+## A 1,000,000-electron pulse took 2.75 us to recover
+
+After the follower's bias was halved, an overload pulse pulled IN 170 mV below VREF, because once the
+shaper saturates only the follower's 0.5 uA bias returns the 1.6 pC of the pulse to the strip. The
+output came back within 2 mV only 2.75 us after the peak (`make special`, tt). A small NMOS (MNK,
+0.15u/8u) now runs from VDD to IN under the follower's gate. At rest it carries about 10 nA, which the top
+follower source gives up (RPFS 420 k), and in an overload the gate flies up and MNK returns the charge.
+Recovery is 1.66, 1.91 and 1.66 us at tt, slow_cold and fast_hot for 2.5 % less gain and no change in ENC
+(scratch runs of the schematic).
+
+## The first drawn core slowed the shaper
+
+The first layout put each cell in two long rows around one channel, and every net on a track running most
+of the cell. Extracted, the shaper's VG carried 46 fF (5 fF of it to OUT, on top of the 28 fF Cf) and its
+high-impedance S3B and X3 nodes coupled to VG and TC. On the extracted core the peaking time at tt went
+from 32.7 to 40.1 ns and the gain from 12.5 to 16.8 mV per 1000 electrons (pulse bench, tt). Magic also
+extracts every finger as a transistor, about 800 in the preamp, which made the benches four times slower.
+layout/merge.py now merges each device's fingers (exact with capacitance-only extraction, and checked by
+signoff's match of the merged netlist against the schematic), and the script was reworked into a compact
+plan that keeps the sensitive nets short and shielded.
