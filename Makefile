@@ -53,8 +53,10 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# every configuration in signoff/, the channel's and the drawn core's
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	signoff run signoff/sikel_strip.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 	@echo "open items:"; cat signoff/pending
 
 # the channel at the typical corner: gain, peaking, ENC and hits

@@ -180,9 +180,11 @@ the benches and the circuit; figures are those of the last sign-off run, listed 
      - The gain grew 13 % from 2,500 to 50,000 electrons through the discriminator's state-dependent
        input capacitance on the postamp's loads.
      - serious
-     - Discriminator with a small, constant input load and a cap_cmim on each postamp output of at
-       least five times that load.
-     - The project's ``linearity`` row, at every corner.
+     - Planned: a discriminator with a small, constant input load and a cap_cmim on each postamp output
+       of at least five times that load. A draft of that discriminator exists but is not in the
+       channel, because with the capacitors it needs the peaking time at slow_cold rose to 39 ns.
+     - The project's ``linearity`` row, at every corner; open and listed in ``signoff/pending``
+       (12 to 18 %).
    * - L5
      - The output baseline sat at -10 to -33 mV. The Rtc return follower did not copy REF (its
        replica diode ran at another current and hung from a copy of REF), and gm4's cascode K4A sat
@@ -190,8 +192,9 @@ the benches and the circuit; figures are those of the last sign-off run, listed 
      - moderate
      - The replica PMOS hangs from REF itself at the follower's current density, and the gm4 mirror
        is W/L 4.
-     - The project's ``output_baseline`` row at every corner; the threshold bench prints
-       ``baseline_mv`` for each mismatch sample.
+     - The project's ``output_baseline`` row at every corner (-5.2, +2.5 and -11.1 mV, so fast_hot is
+       still open); the threshold bench prints ``baseline_mv`` for each mismatch sample, which spread
+       by 28 mV rms at tt.
    * - L6
      - The wake baseline's final value was the end of an 8 us record, 1.9 us after the last pulse.
      - moderate

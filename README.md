@@ -21,7 +21,7 @@ Bellazzini, "A multi-channel integrated circuit for the readout of a microstrip 
 
 ## Results
 
-The figures below come from `signoff run signoff/sikel_strip.toml` on the redesigned front end, at the
+The figures below come from `signoff run signoff/sikel_strip.toml` in a clean-clone `.ci/run`, at the
 three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, passives wcs) and
 fast_hot (ff, 1.26 V, 85 C, passives bcs). The preamp and the shaper are simulated as extracted from
 their drawn layout (layout/core.py, Magic, capacitance only, with each device's fingers merged by
@@ -30,34 +30,35 @@ model yet.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| gain (mV per 1000 e, 25,000 e) | at least 4 | 14.04 | 13.67 | 13.45 | pulse |
-| peaking time from the start of the current (ns) | 18 to 36 | 33.7 | 34.7 | 35.4 | pulse |
-| tail 100 ns after the peak (%) | at most 8 | 0.33 | 0.70 | 0.51 | pulse |
-| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 11.9 | 15.1 | 17.5 | pulse |
+| gain (mV per 1000 e, 25,000 e) | at least 4 | 13.48 | 13.13 | 12.99 | pulse |
+| peaking time from the start of the current (ns) | 18 to 36 | 33.2 | 34.4 | 34.9 | pulse |
+| tail 100 ns after the peak (%) | at most 8 | 0.35 | 0.59 | 0.49 | pulse |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 11.8 | 15.5 | 15.6 | pulse |
 | output baseline (mV) | within 10 (project) | -5.2 | +2.5 | -11.1 | pulse |
-| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 882 | 774 | 985 | noise |
+| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 883 | 773 | 987 | noise |
 | missed 10,000 e pulses, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
-| READY after the release of PD (us) | at most 2 | 1.437 | 1.437 | 1.437 | channel |
-| baseline at READY against the awake operating point (mV) | at most 2 | 0.64 | 3.01 | 1.24 | channel |
-| active power (mW) | at most 1.8 at tt | 1.70 | | | channel |
+| READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
+| baseline at READY against the awake operating point (mV) | at most 2 | 0.30 | 0.29 | 0.64 | channel |
+| active power (mW) | at most 1.8 at tt | 1.72 | | | channel |
 | supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 1.92 | channel |
 | hits for four 25,000 e pulses after wake-up | 4 | 4 | 4 | 4 | channel |
-| phase margin of the preamp loop (deg) | at least 45 | 81.9 | 82.4 | 83.4 | preamp_loop |
-| phase margin of the gm2 loop (deg) | at least 45 | 83.9 | 82.2 | 87.7 | shaper_loop |
+| phase margin of the preamp loop (deg) | at least 45 | 84.3 | 84.7 | 85.0 | preamp_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 84.2 | 82.4 | 88.0 | shaper_loop |
 
-The best trim codes are 3, 1 and 6. The baseline at READY missed at slow_cold in that run (3.01 mV): on
-the extracted core it still settles by about 3 mV in the 0.4 us after RUN, against 0.3 mV on the schematic.
-READY was then moved from 32 to 48 counts after RUN (1.84 us after the release, 0.16 us inside the row),
-and the same bench gives 0.29 mV at slow_cold (`signoff sim signoff/sikel_strip.toml channel --corner
-slow_cold`). The READY figures above are those of the earlier count; the last CI run prints the new ones.
-ENC at fast_hot sits 1.5 % under its limit and misses the design target of 950 e; doc/design_notes.md
-records the attempts. The linearity and output-baseline rows of the project are missed and listed in
-`signoff/pending` with every other open item.
+Every binding row of the specification that has a bench is met at the three corners, with the drawn core.
+ENC at fast_hot sits 1.3 % under its limit and misses the design target of 950 e, and READY now rises
+1.84 us after the release, 0.16 us inside its row, because the extracted core still settles by about
+3 mV in the 0.4 us after RUN at slow_cold (0.3 mV on the schematic); doc/design_notes.md records both. The
+project's linearity and output-baseline rows are missed and listed in `signoff/pending` with every other
+open item. The planted C1 fault is caught by the tail row.
 
-The drawn preamp and shaper pass the kit's DRC and match their schematics
-(`signoff run signoff/sikel_core.toml`); the planted layout fault is caught by LVS. Crossings, special
-cases and their runs are in doc/crossings.md and doc/special_cases.md.
+The drawn preamp (177 x 165 um) and shaper (156 x 122 um) pass the kit's DRC and match their schematics
+(`signoff run signoff/sikel_core.toml`), and the planted layout fault is caught by LVS. Crossings and
+special cases are in doc/crossings.md and doc/special_cases.md.
+
+A whole `.ci/run` in a fresh clone took 687 s for `make test` on 8 cores, with the channel's
+configuration alone; the drawn core's configuration adds under a minute.
 
 ## Ports
 

@@ -118,3 +118,11 @@ extracts every finger as a transistor, about 800 in the preamp, which made the b
 layout/merge.py now merges each device's fingers (exact with capacitance-only extraction, and checked by
 signoff's match of the merged netlist against the schematic), and the script was reworked into a compact
 plan that keeps the sensitive nets short and shielded.
+
+## The extracted core settled slowly after RUN at slow_cold
+
+With the compact layout, the channel bench at slow_cold held the baseline 3.0 mV off its awake operating
+point at READY (1.44 us after the release), while the schematic gave 0.3 mV. The record shows a settling
+of about 0.4 us that starts when RUN rises. We have not yet found which node of the drawn core carries
+it. READY now comes 48 counts after RUN instead of 32, at 1.84 us, which gives 0.29 mV at slow_cold on the
+extracted core (channel bench) and still meets the 2 us row with 0.16 us to spare.
