@@ -10,9 +10,9 @@ run at the crossings in this round.
 | slow and cold | ss, 1.14 V, -20 C, wcs | 86.4 | 85.9 | 12.39 | 34.6 | 1 | 0.27 |
 | fast and hot at low supply | ff, 1.14 V, 85 C, bcs | 86.7 | 91.1 | 11.09 | 35.2 | 6 | 0.10 |
 | slow and cold, fast passives | ss, 1.14 V, -20 C, bcs | 85.3 | 85.0 | 10.13 | 27.2 | 4 | 0.39 |
-| fast and hot, slow passives | ff, 1.26 V, 85 C, wcs | 86.8 | 101.0 | see below | see below | | |
+| fast and hot, slow passives | ff, 1.26 V, 85 C, wcs | 86.8 | 101.0 | 11.29 | 39.9 | 2 | 0.58 |
 
 Both loops keep more than 84 degrees everywhere, and every crossing finds its best trim code inside 1 to 6.
 Fast and hot with wcs passives pairs the slow gm of the hot corner with 10 % more capacitance, which only a
-time reference could follow. An earlier run of the same crossing, a few changes back, peaked at 41.1 ns,
-past the 36 ns row, as the architecture expects; it is listed in signoff/pending.
+time reference could follow. It peaks at 39.9 ns, past the 36 ns row, as the architecture expects, and
+is listed in signoff/pending.

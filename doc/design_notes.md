@@ -126,3 +126,14 @@ point at READY (1.44 us after the release), while the schematic gave 0.3 mV. The
 of about 0.4 us that starts when RUN rises. We have not yet found which node of the drawn core carries
 it. READY now comes 48 counts after RUN instead of 32, at 1.84 us, which gives 0.29 mV at slow_cold on the
 extracted core (channel bench) and still meets the 2 us row with 0.16 us to spare.
+
+## A constant-load discriminator slowed the channel once its load was restored
+
+A discriminator with NMOS followers on its inputs was drafted, with 30 to 36 fF on each input that moves by
+at most 2.4 fF over its states. In the channel its lighter load sped up the postamp's output pole, so the
+peaking time at tt fell from 32.9 to 31.2 ns while ENC rose from 896 to 1121 e (scratch runs of the
+schematic at the best codes). A cap_cmim of 294 fF on each postamp output, the rule of five times the load
+and enough to restore the filter, brought ENC back to 924 e but stretched the peaking time to 36.0, 39.3 and
+37.9 ns at tt, slow_cold and fast_hot. The old discriminator's load, though it changes with its state,
+loads the outputs less than that at rest. The draft therefore stays out of the channel, and the gain's
+linearity stays open until the postamp's gain and load resistors are reworked around the new load.
