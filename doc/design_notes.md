@@ -137,3 +137,61 @@ and enough to restore the filter, brought ENC back to 924 e but stretched the pe
 37.9 ns at tt, slow_cold and fast_hot. The old discriminator's load, though it changes with its state,
 loads the outputs less than that at rest. The draft therefore stays out of the channel, and the gain's
 linearity stays open until the postamp's gain and load resistors are reworked around the new load.
+
+## The first-cut discriminator flattered gain, peaking and ENC
+
+The first-cut discriminator loads OUTP and OUTN with 0.23 to 0.31 pF that follows its state, and that
+load was most of the postamp's output pole. At rest (the state that .noise sees) it is heavy, and during
+a 25,000-electron pulse it is lighter. With it, the channel at tt code 3 peaked at 33.2 ns for 25,000
+electrons but at 36.3 ns for 2,500, and the small-signal gain sat 13 % below the 25,000-electron gain
+(scratch runs of the extracted core). So the 883 e reported at tt belonged to a channel whose
+small-signal response peaks after 36 ns, and the peaking row was met only because it is measured with a
+large pulse. A channel whose shape depends on the threshold also spreads its hit timing.
+
+The constant-load discriminator is now in the channel: NMOS followers in isolated wells on INP, INN, VTH
+and VTHREF (30 to 36 fF on each input, within 2.4 fF over its states), a PMOS first stage with two pairs
+on shared loads, a second stage, a comparator stage with hysteresis and the NAND with HIT_EN. The
+postamp's output pole is set by a cap_cmim of 14.5 x 14.5 um (about 330 fF) on each output, nine times
+the discriminator's input, with 12.6 kohm loads. The gain falls to 7.5 to 7.8 mV per 1000 e, which keeps
+the pair's current swing at 50,000 electrons within its soft range.
+
+With a constant load the same filter that gave 883 e must be slowed to the small-signal 36.3 ns. Held to
+the peaking row at every corner, the ENC comes out at 1028, 886 and 1152 e at tt, slow_cold and fast_hot
+(pulse and noise benches, extracted core, cmim 14.5 um). The trade at tt, code 3, extracted core:
+
+| attempt | postamp output | ENC at tt (e) | peaking at tt (ns) |
+|---|---|---|---|
+| 1 | cmim 11.5 um, 12.6 kohm | 1082 | 32.3 |
+| 2 | cmim 17 um | 977 | 34.9 |
+| 3 | cmim 20 um | 922 | 36.3 |
+| 4 | cmim 11.5 um and an input pole of 10 kohm with 14 um cmim | 951 | 37.6 |
+| 5 | cmim 14.5 um (kept) | 1028 | 33.6 |
+
+At fast_hot the kept design peaks at 35.4 ns (code 6), so it cannot be slowed further. Splitting the
+filter into an input and an output pole (attempt 4) is worse at the same peaking time, because the input
+resistor adds its own noise. Raising the preamp transconductor's load by 40 % (scratch run, schematic
+core) sped the input loop and cost ENC at fixed code (1148 against 1082 e at tt), so the gain A is no
+lever at this speed. The ENC row is therefore missed at tt and fast_hot and is listed; closing it needs
+a quieter preamp (the input pair and the fold and follower sources, 89 % of the noise power), and with
+it a new drawn preamp.
+
+## The shaper expands at large pulses
+
+With the postamp made linear, the pulse bench still showed the gain rising with charge: from -3 % at
+2,500 to +6 % at 50,000 electrons at tt, and from -5.5 % to +18.5 % at slow_cold, measured at the shaper
+output (OUT against REF). Two causes were found in scratch runs of the schematic core. gm3's pair runs at
+0.57 uA with gm/Id near 13, so the 200 mV between OUT and TC at 50,000 electrons nearly steers it fully;
+an ideal gm3 in its place cut the rise at 50,000 electrons from +6.0 to +1.6 %. The rest, about -2.4 %
+at 2,500 electrons, follows the follower's gm, which rises with the strip current on its 0.5 uA bias.
+Replacing the gm3 and gm4 tail sources by ideal ones changed nothing, so the tails are not the cause.
+
+The postamp's pair (14u/1u, moderate inversion, 260 ohm degeneration) compresses softly and takes back
+part of the rise, so the linearity row is met at tt and fast_hot (1.9 and 1.4 %), but not at slow_cold
+(15.5 %). Widening gm3's linear range at the same gm needs four times its current and a quarter of its
+load resistance, which doubles the load's noise. It stays open with the ENC row.
+
+## The output baseline drifts with the shaper's offset
+
+The shaper leaves OUT below REF by 0.2, 0.7 and 3.1 mV at slow_cold, tt and fast_hot, and the postamp
+multiplies that by about 3.5. RL1 is drawn 0.44 um shorter than RL2 (1.8 %), which centres the output
+baseline on the spread: 2.3, 6.5 and -0.7 mV at tt, slow_cold and fast_hot (pulse bench, extracted core).
