@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 DRAWN = preamp shaper
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all xschem rtl layout extract pictures special crossings mismatch test pytest signoff channel clean
+.PHONY: all xschem rtl layout extract pictures special crossings mismatch datasheet test pytest signoff channel clean
 
 all: xschem rtl extract
 
@@ -70,18 +70,19 @@ clean:
 
 # special cases at tt, recorded in doc/special_cases.md and not judged
 special: xschem rtl
-	@status=0; for bench in leakage overload pd_pulse pd_short trim_change vth_low; do \
-		signoff sim runs/special.toml $$bench --corner tt || status=1; \
-	done; exit $$status
+	signoff sim runs/special.toml leakage overload pd_pulse pd_short trim_change vth_low --corner tt -j 3 --out build/special
 
 # each block's shortest bench once at the crossings of the specification's ranges, on the drawn core
+comma := ,
+space := $(subst ,, )
 CROSSINGS = slow_cold fast_hot_low slow_cold_bcs fast_hot_wcs
 crossings: all
-	@status=0; for corner in $(CROSSINGS); do for bench in preamp_loop shaper_loop pulse noise channel; do \
-		signoff sim runs/crossings.toml $$bench --corner $$corner || status=1; \
-	done; done; exit $$status
+	signoff sim runs/crossings.toml preamp_loop shaper_loop pulse noise channel --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 3 --out build/crossings
 
-# 30 fixed-seed mismatch samples at tt, on the schematic to keep the run to an hour on 8 cores
+# 30 fixed-seed mismatch samples of pulse and channel at tt, on the drawn core; about 40 minutes on 4 cores
 mismatch: all
-	signoff sim signoff/sikel_strip.toml pulse --corner tt --samples 30 --schematic
-	signoff sim signoff/sikel_strip.toml channel --corner tt --samples 30 --schematic
+	signoff sim runs/mismatch.toml pulse channel --corner tt --samples 30 -j 4 --out build/mismatch
+
+# the datasheet's plots in doc/, from runs/datasheet.toml at tt, slow_cold and fast_hot
+datasheet: all
+	python3 doc/datasheet_plots.py

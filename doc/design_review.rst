@@ -174,27 +174,31 @@ the benches and the circuit; figures are those of the last sign-off run, listed 
        slow_cold (37.5 ns).
      - serious
      - Front end redesigned along the lever table; five attempts are recorded in
-       ``doc/design_notes.md``.
-     - ``enc`` and ``peaking`` rows at every corner.
+       ``doc/design_notes.md``. With the constant-load discriminator (L4) ENC is 1028, 886 and 1152 e
+       at a peaking time of 33.6, 35.0 and 35.4 ns, so the ENC row is open; five more attempts on the
+       postamp's poles are recorded.
+     - ``enc`` and ``peaking`` rows at every corner; ``enc`` is listed in ``signoff/pending``.
    * - L4
      - The gain grew 13 % from 2,500 to 50,000 electrons through the discriminator's state-dependent
        input capacitance on the postamp's loads.
      - serious
-     - Planned: a discriminator with a small, constant input load and a cap_cmim on each postamp output
-       of at least five times that load. A draft of that discriminator exists but is not in the
-       channel, because with the capacitors it needs the peaking time at slow_cold rose to 39 ns.
-     - The project's ``linearity`` row, at every corner; open and listed in ``signoff/pending``
-       (12 to 18 %).
+     - A discriminator with NMOS followers on its four inputs (30 to 36 fF, within 2.4 fF over its
+       states) and a 330 fF cap_cmim on each postamp output. The constant load showed that the old
+       one had flattered ENC and peaking (``doc/design_notes.md``), so the ENC row is now missed at
+       tt and fast_hot. The shaper's own expansion (gm3's pair, the follower's gm) remains.
+     - The project's ``linearity`` row at every corner: 1.9, 15.5 and 1.4 % at tt, slow_cold and
+       fast_hot, so slow_cold is open and listed in ``signoff/pending``.
    * - L5
      - The output baseline sat at -10 to -33 mV. The Rtc return follower did not copy REF (its
        replica diode ran at another current and hung from a copy of REF), and gm4's cascode K4A sat
        in triode under a 2u/2u mirror diode.
      - moderate
      - The replica PMOS hangs from REF itself at the follower's current density, and the gm4 mirror
-       is W/L 4.
-     - The project's ``output_baseline`` row at every corner (-5.2, +2.5 and -11.1 mV, so fast_hot is
-       still open); the threshold bench prints ``baseline_mv`` for each mismatch sample, which spread
-       by 28 mV rms at tt.
+       is W/L 4. The shaper's remaining 0.2 to 3.1 mV of OUT against REF is centred by a 1.8 %
+       shorter RL1 in the postamp.
+     - The project's ``output_baseline`` row at every corner (2.3, 6.5 and -0.7 mV); the threshold
+       bench prints ``baseline_mv`` for each mismatch sample (sigma 12 to 13 mV at the three
+       corners).
    * - L6
      - The wake baseline's final value was the end of an 8 us record, 1.9 us after the last pulse.
      - moderate

@@ -84,8 +84,15 @@ end
 let deviation = abs(output - final)
 let end_deviation = -1e30
 let settled = -1e30
+let largest_deviation = -1e30
 meas tran end_deviation max deviation from=3.5u to=4u
-meas tran settled when deviation=2m cross=last from=1u
+meas tran largest_deviation max deviation from=1u to=4u
+* a step smaller than the band never leaves it, so it counts as settled at the change
+if largest_deviation < 2m and largest_deviation > -1e29
+  let settled = 1u
+else
+  meas tran settled when deviation=2m cross=last from=1u
+end
 if end_deviation < -1e29 or settled < -1e29
   echo "error: a settling measure failed"
   quit 1
