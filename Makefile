@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 DRAWN = preamp shaper
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all xschem rtl layout extract pictures special crossings mismatch datasheet test pytest signoff channel clean
+.PHONY: all xschem rtl layout extract pictures special crossings mismatch datasheet model-records test pytest signoff channel clean
 
 all: xschem rtl extract
 
@@ -86,3 +86,7 @@ mismatch: all
 # the datasheet's plots in doc/, from runs/datasheet.toml at tt, slow_cold and fast_hot
 datasheet: all
 	python3 doc/datasheet_plots.py
+
+# the model's long records at the three corners, recorded in doc/model_records.md and not judged
+model-records: all
+	signoff sim signoff/sikel_strip.toml model_records --corner tt,slow_cold,fast_hot -j 2 --out build/model_records

@@ -25,40 +25,53 @@ The figures below come from `signoff run signoff/sikel_strip.toml` in a clean-cl
 three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, passives wcs) and
 fast_hot (ff, 1.26 V, 85 C, passives bcs). The preamp and the shaper are simulated as extracted from
 their drawn layout (layout/core.py, Magic, capacitance only, with each device's fingers merged by
-layout/merge.py); protection, postamp, discriminator and bias are schematics. No figure comes from a
-model yet.
+layout/merge.py); protection, postamp, discriminator and bias are schematics. The model's figure is
+marked as such. The datasheet (doc/datasheet.md) has the same figures with their plots.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| gain (mV per 1000 e, 25,000 e) | at least 4 | 13.48 | 13.13 | 12.99 | pulse |
-| peaking time from the start of the current (ns) | 18 to 36 | 33.2 | 34.4 | 34.9 | pulse |
-| tail 100 ns after the peak (%) | at most 8 | 0.35 | 0.59 | 0.49 | pulse |
-| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 11.8 | 15.5 | 15.6 | pulse |
-| output baseline (mV) | within 10 (project) | -5.2 | +2.5 | -11.1 | pulse |
-| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 883 | 773 | 987 | noise |
+| gain (mV per 1000 e, 25,000 e) | at least 4 | 7.69 | 7.52 | 7.76 | pulse |
+| peaking time from the start of the current (ns) | 18 to 36 | 33.6 | 35.0 | 35.4 | pulse |
+| tail 100 ns after the peak (%) | at most 8 | 0.04 | 0.27 | 0.47 | pulse |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 1.9 | 15.5 | 1.4 | pulse |
+| output baseline (mV) | within 10 (project) | +2.3 | +6.5 | -0.7 | pulse |
+| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 1028 | 886 | 1152 | noise |
 | missed 10,000 e pulses, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
+| output baseline over the 8 samples, sigma (mV) | | 12.3 | 13.0 | 12.9 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
-| baseline at READY against the awake operating point (mV) | at most 2 | 0.30 | 0.29 | 0.64 | channel |
-| active power (mW) | at most 1.8 at tt | 1.72 | | | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 1.92 | channel |
+| baseline at READY against the awake operating point (mV) | at most 2 | 0.17 | 0.17 | 0.31 | channel |
+| active power (mW) | at most 1.8 at tt | 1.73 | | | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 2.02 | channel |
 | hits for four 25,000 e pulses after wake-up | 4 | 4 | 4 | 4 | channel |
 | phase margin of the preamp loop (deg) | at least 45 | 84.3 | 84.7 | 85.0 | preamp_loop |
-| phase margin of the gm2 loop (deg) | at least 45 | 84.2 | 82.4 | 88.0 | shaper_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 85.5 | 83.8 | 88.8 | shaper_loop |
+| model peak against the transistors, 25,000 e (%) | at most 5 | 1.21 | 2.01 | 0.76 | model |
 
-Every binding row of the specification that has a bench is met at the three corners, with the drawn core.
-ENC at fast_hot sits 1.3 % under its limit and misses the design target of 950 e, and READY now rises
-1.84 us after the release, 0.16 us inside its row, because the extracted core still settles by about
-3 mV in the 0.4 us after RUN at slow_cold (0.3 mV on the schematic); doc/design_notes.md records both. The
-project's linearity and output-baseline rows are missed and listed in `signoff/pending` with every other
-open item. The planted C1 fault is caught by the tail row.
+| sequencer figure | limit | value | bench |
+|---|---|---|---|
+| mismatches against the reference model | 0 | 0 | sequencer |
+| cycles compared | at least 1000 | 11,328 | sequencer |
+| unknown outputs after reset | 0 | 0 | sequencer |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 4.10 | sequencer_flow |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.082 | sequencer_flow |
+| routing violations | 0 | 0 | sequencer_flow |
+
+The ENC row is missed at tt and fast_hot, and the project's linearity row at slow_cold. Both are
+listed in `signoff/pending` with their attempts, and doc/design_notes.md explains them. In short, the
+first-cut discriminator loaded the postamp with a capacitance that followed its state, which made the
+small-signal response 3 ns slower than the 25,000-electron pulse that the peaking row measures, and
+flattered both figures (earlier releases reported 883 and 987 e). With a constant-load discriminator the
+same noise filter would peak after 36 ns, so the front end now misses ENC by 15 % at fast_hot, and only
+a quieter preamp can close it. Every other binding row of the specification is met at the three corners.
+The planted faults (C1 at a unit cell, Cf drawn at twice its area, READY one clock early, and dummy
+gates of the input pair in the layout) are each caught, by the tail, peaking, sequencer and LVS checks.
 
 The drawn preamp (177 x 165 um) and shaper (156 x 122 um) pass the kit's DRC and match their schematics
-(`signoff run signoff/sikel_core.toml`), and the planted layout fault is caught by LVS. Crossings and
-special cases are in doc/crossings.md and doc/special_cases.md.
+(`signoff run signoff/sikel_core.toml`), and the planted layout fault is caught by LVS. Crossings,
+mismatch and special cases are in doc/crossings.md, doc/mismatch.md and doc/special_cases.md.
 
-A whole `.ci/run` in a fresh clone took 687 s for `make test` on 8 cores, with the channel's
-configuration alone; the drawn core's configuration adds under a minute.
+CI_TIME
 
 ## Ports
 
@@ -83,17 +96,19 @@ configuration alone; the drawn core's configuration adds under a minute.
 | xschem/ | the six leaf cells as xschem schematics with symbols |
 | netlist/sikel_strip.spice | the channel: chain, interface inverters, and the sequencer through d_cosim |
 | rtl/ | the wake-up sequencer in SystemVerilog and its d_cosim wrapper |
+| flow/ | the OpenROAD flow configuration of the sequencer |
 | benches/ | ngspice decks and the scripts that read their records |
 | sikel/ | measurement code of the benches, with tests in tests/ |
 | signoff/ | the sign-off configurations (the channel's and the drawn core's), the locked limits and the list of open items |
 | layout/ | the layout script of the core, the finger merge of its extraction, and the picture script |
-| runs/ | configurations of the runs made outside CI (crossings, special cases) |
-| doc/ | design review and design notes |
+| runs/ | configurations of the runs made outside CI (crossings, mismatch, special cases, datasheet plots) |
+| doc/ | datasheet and its plots, design review, design notes, crossings, mismatch, special cases, model records |
 
 ## Using it
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim Icarus bridge, xschem, KLayout,
-Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on this machine.
+Icarus Verilog, OpenROAD-flow-scripts with Yosys and OpenSTA (`$FLOW_HOME`), Python 3 with numpy, scipy,
+matplotlib and pytest, and `signoff`, the sign-off command installed on this machine.
 `signoff` judges every figure against the specification, and only its last line SIGNOFF PASS means signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -101,7 +116,9 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 |---|---|
 | `make layout`, `make extract` | draw the preamp and shaper, and extract them for the benches |
 | `make special`, `make crossings`, `make mismatch` | runs outside CI, recorded in doc/ |
+| `make model-records` | the model's long records, in doc/model_records.md |
+| `make datasheet` | the datasheet's plots |
 | `make channel` | builds the netlists and runs the pulse, noise and channel benches at tt, printing gain, peaking, ENC and hits |
-| `make test` | the test command: builds everything, runs pytest and `signoff run` on `signoff/sikel_strip.toml`, and prints the open items |
+| `make test` | the test command: builds everything, runs pytest and `signoff run` on each configuration in signoff/ (the channel and the drawn core), and prints the open items |
 
 `.ci/run` installs the Python packages into build/venv and runs `make test`.

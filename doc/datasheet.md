@@ -52,7 +52,32 @@ The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives) an
 their layout and the other blocks as schematics, at the best trim code of each corner, in the run named
 in the last column. The model's agreement is in its own section.
 
-TABLE
+| characteristic | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| charge gain, 25,000 e (mV per 1000 e) | at least 4 | 7.69 | 7.52 | 7.76 | pulse |
+| gain of a 2,500 e pulse (mV per 1000 e) | | 7.54 | 7.11 | 7.65 | noise |
+| peaking time from the start of the current (ns) | 18 to 36 | 33.6 | 35.0 | 35.4 | pulse |
+| best trim code | | 3 | 1 | 6 | pulse |
+| tail 100 ns after the peak, best code (%) | at most 8 | 0.04 | 0.27 | 0.47 | pulse |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 | 1.9 | 15.5 | 1.4 | pulse |
+| output baseline (mV) | within 10 | +2.3 | +6.5 | -0.7 | pulse |
+| output noise, rms (mV) | | 7.75 | 6.30 | 8.81 | noise |
+| ENC at 5 pF (e rms) | at most 1000 | 1028 | 886 | 1152 | noise |
+| missed 10,000 e pulses, threshold at 5,000 e, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
+| HIT toggles in 5 us of noisy baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
+| READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
+| baseline at READY against its final value (mV) | at most 2 | 0.17 | 0.17 | 0.31 | channel |
+| active power (mW) | at most 1.8 at tt | 1.73 | 1.32 | 2.10 | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.10 | 0.005 | 2.02 | channel |
+| phase margin of the preamp loop (deg) | at least 45 | 84.3 | 84.7 | 85.0 | preamp_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 85.5 | 83.8 | 88.8 | shaper_loop |
+
+The limits are the specification's, except the linearity and the output baseline, which are the
+project's own. Every figure except the power at slow_cold and fast_hot and the power-down current at tt
+and slow_cold comes from `signoff run signoff/sikel_strip.toml` in the clean-clone CI run of this
+release; those four come from the same benches run at the other corners with `signoff sim`. The ENC row
+is missed at tt and fast_hot and the linearity at slow_cold; both are explained in the design notes and
+listed as open.
 
 ## Pulse shape and linearity
 
@@ -107,7 +132,19 @@ are in the sign-off run.
 ## Model
 
 sikel/model.py describes the channel by the transfer of the architecture, with every parameter taken
-from block simulations at the same corner. MODEL
+from block simulations at the same corner: AC runs of the follower with the strip, of the shaper at the
+best trim code and of the postamp, DC curves of the follower, gm3 and the postamp for large pulses, and
+.noise runs of the blocks. The model bench compares its 25,000-electron peak with one transient of the
+transistors at the same corner and code (the CI run of this release).
+
+| model against transistors | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| peak error, 25,000 e (%) | at most 5 | 1.21 | 2.01 | 0.76 |
+| peaking time, model / transistors (ns) | | 33.9 / 33.6 | 35.9 / 35.0 | 36.0 / 35.4 |
+| ENC at 5 pF, model / transistors (e) | | 1043 / 1028 | 893 / 886 | 1177 / 1151 |
+
+The model's long records (linearity to 100,000 electrons, ENC against strip capacitance, pile-up at 1
+and 2 MHz, threshold scans at each corner) are in doc/model_records.md.
 
 ## Crossings, mismatch and special cases
 
