@@ -3,7 +3,6 @@
 Run by signoff in $SIGNOFF_DIR, or by hand in build/sequencer or a folder given as the argument.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sikel.logic import bench_counts, reset_counts  # noqa: E402
-from sikel.spice import main  # noqa: E402
+from sikel.spice import main, work_folder  # noqa: E402
 from sikel.waveform import MeasurementError  # noqa: E402
 
 RTL = ROOT / "rtl/wakeup.sv"
@@ -38,11 +37,7 @@ def simulate(folder, name):
 
 
 def measure(folder, local=None):
-    if local:
-        folder = Path(local)
-    elif "SIGNOFF_DIR" not in os.environ:
-        folder = ROOT / "build/sequencer"
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = work_folder(folder, local, "sequencer")
     counts = {}
     lines = []
     for name, read in BENCHES.items():

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sikel.logic import drc_violations, timing_figures  # noqa: E402
-from sikel.spice import main  # noqa: E402
+from sikel.spice import main, work_folder  # noqa: E402
 from sikel.waveform import MeasurementError  # noqa: E402
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -105,12 +105,7 @@ def timing(folder, results):
 
 
 def measure(folder, local=None):
-    if local:
-        folder = Path(local)
-    elif "SIGNOFF_DIR" not in os.environ:
-        folder = ROOT / "build/sequencer_flow"
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = work_folder(folder, local, "sequencer_flow")
 
     started = time.monotonic()
     results, reports = flow(folder / "flow")

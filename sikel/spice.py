@@ -29,6 +29,17 @@ def run_deck(folder, name, includes, params, control):
     return text
 
 
+def work_folder(folder, local, default):
+    """The bench's run folder: the one given by hand, else signoff's, else build/DEFAULT; made if missing."""
+    if local:
+        folder = Path(local)
+    elif "SIGNOFF_DIR" not in os.environ:
+        folder = ROOT / "build" / default
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def report(bench, measure, *args):
     """Print a bench's figures as name = value, or its error; the exit code for the bench script."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
