@@ -195,3 +195,18 @@ load resistance, which doubles the load's noise. It stays open with the ENC row.
 The shaper leaves OUT below REF by 0.2, 0.7 and 3.1 mV at slow_cold, tt and fast_hot, and the postamp
 multiplies that by about 3.5. RL1 is drawn 0.44 um shorter than RL2 (1.8 %), which centres the output
 baseline on the spread: 2.3, 6.5 and -0.7 mV at tt, slow_cold and fast_hot (pulse bench, extracted core).
+
+## The channel bench's baseline step is not a mismatch figure
+
+Over 30 mismatch samples the channel bench printed baseline steps of 1.1 to 45.9 mV. Its final baseline is
+the operating point of the awake core, a second ngspice run, and that run draws its own mismatch, so the
+two baselines of a sample belong to two different chips (they correlate by -0.05). Against the mean of the
+record's last 0.4 us the step is at most 0.29 mV in every sample (doc/mismatch.md). The locked row is
+judged without samples, so its figure stands; under mismatch the step must be read from the record.
+
+## A short power-down leaves the baseline off at READY
+
+A 0.3 us PD pulse restarts the sequence correctly, but the baseline at READY then lies 4.35 mV from the
+awake point, against 0.19 mV after a 2 us power-down (`make special`, tt). Not every filter node of the
+bias and the preamp discharges in so short a sleep. It is not mended yet; a minimum sleep in the
+sequencer or active discharge of the filter capacitors while PD is high would remove it.
