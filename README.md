@@ -71,7 +71,7 @@ The drawn preamp (177 x 165 um) and shaper (156 x 122 um) pass the kit's DRC and
 (`signoff run signoff/sikel_core.toml`), and the planted layout fault is caught by LVS. Crossings,
 mismatch and special cases are in doc/crossings.md, doc/mismatch.md and doc/special_cases.md.
 
-A whole `.ci/run` in a fresh clone with an empty HOME took 1108 s for `make test` on 8 cores, with both
+A whole `.ci/run` in a fresh clone with an empty HOME took 1037 s for `make test` on 8 cores, with both
 configurations (the channel and the drawn core) and their planted faults; it ended SIGNOFF OPEN for both,
 with every failing item listed in `signoff/pending`.
 
