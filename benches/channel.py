@@ -33,10 +33,18 @@ print v(outp)-v(outn) > awake.txt
 """
 
 
+# the awake point of the clamped case carries the same leakage, whose DC shift is part of the final baseline
+AWAKE_LEAKAGE = "ileak pad 0 {leakage}\n"
+
+
 def measure(folder, clamped):
     params = {"trimcode": TRIM_CODE} | (CLAMPED if clamped else {})
     run_deck(folder, "wake", ["channel.inc"], params, WAKE)
-    log = run_deck(folder, "awake", ["core.inc"], {"trimcode": TRIM_CODE}, AWAKE)
+    if clamped:
+        awake = {"trimcode": TRIM_CODE, "leakage": CLAMPED["leakage"]}, AWAKE_LEAKAGE + AWAKE
+    else:
+        awake = {"trimcode": TRIM_CODE}, AWAKE
+    log = run_deck(folder, "awake", ["core.inc"], *awake)
     if "transient op" in log.lower():
         raise MeasurementError("the awake operating point did not converge and fell back to a transient")
     record = Record(*read_columns(folder / "channel.txt", columns=6))

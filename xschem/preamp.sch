@@ -262,16 +262,16 @@ N -1750 2120 3020 2120 {lab=VSS}
 N -1750 0 -1750 1250 {lab=VDD}
 N 3020 870 3020 2120 {lab=VSS}
 T {reference} -60 -120 0 0 0.3 0.3 {}
-T {unit finger of every PMOS source} 480 90 0 0 0.2 0.2 {}
-T {quarter of MNIB, 2.5 uA} 480 470 0 0 0.2 0.2 {}
-T {80 k, four times RIB} 480 580 0 0 0.2 0.2 {}
+T {four unit fingers: the tail's mirror ratio 105, half the mismatch of one} 480 90 0 0 0.2 0.2 {}
+T {copy of MNIB, 9.8 uA: 2.45 uA a finger of MPREF} 480 470 0 0 0.2 0.2 {}
+T {20.5 k, RIB and 2.5 %: the tail at 1.05 mA} 480 580 0 0 0.2 0.2 {}
 T {IB diode, long L to match MNP} -270 520 0 0 0.2 0.2 {}
 T {20 k, 0.2 V of degeneration} -240 585 0 0 0.2 0.2 {}
 T {1 M with CFP: corner near 0.8 MHz} 420 320 0 0 0.2 0.2 {}
 T {filter bypass while RUN is low} 720 345 0 0 0.2 0.2 {}
 T {0.2 pF, small enough to settle before RUN} 920 380 0 0 0.2 0.2 {}
 T {cascode bias} 1300 -120 0 0 0.3 0.3 {}
-T {5 uA, two fingers of MPREF} 1500 90 0 0 0.2 0.2 {}
+T {5 uA: twice the unit finger's width} 1500 90 0 0 0.2 0.2 {}
 T {copy of MNC1 near its current density} 1470 370 0 0 0.2 0.2 {}
 T {59 k: F1 and F2 near 0.43 V} 1180 480 0 0 0.2 0.2 {}
 T {31 k: VPC at 0.15 V} 1230 630 0 0 0.2 0.2 {}
@@ -296,7 +296,7 @@ T {filter bypass while RUN is low} 400 1510 0 0 0.2 0.2 {}
 T {0.1 pF} 220 1750 0 0 0.2 0.2 {}
 T {folding and load} 700 1130 0 0 0.3 0.3 {}
 T {input pair} 1280 1190 0 0 0.3 0.3 {}
-T {1.0 mA, 420 fingers of MPREF} 1440 1340 0 0 0.2 0.2 {}
+T {1.0 mA, 420 unit fingers} 1440 1340 0 0 0.2 0.2 {}
 T {36 uA cascode branch: MNC1 keeps the signal against the sinks} 380 1410 0 0 0.2 0.2 {}
 T {matched to MP3} 1940 1290 0 0 0.2 0.2 {}
 T {gm/Id 21 at 0.5 mA; minimum L keeps the gate small} 1550 1640 0 0 0.2 0.2 {}
@@ -346,9 +346,9 @@ C {iopin.sym} -1750 0 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -1750 2120 0 1 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 480 0 1 {name=MNIB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 590 0 0 {name=RIB w=0.5e-6 l=38.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 480 0 0 {name=MNP l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 380 590 0 1 {name=RNP w=0.5e-6 l=155.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 100 0 0 {name=MPREF l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 480 0 0 {name=MNP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 380 590 0 1 {name=RNP w=0.5e-6 l=39.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 100 0 0 {name=MPREF l=0.25u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 600 250 0 1 {name=RFP w=0.5e-6 l=338.1e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1000 250 2 0 {name=CFP model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1350 0 0 {name=MPT l=0.25u w=420u ng=420 m=1 model=sg13_lv_pmos spiceprefix=X}

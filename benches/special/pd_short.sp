@@ -1,7 +1,9 @@
 sikel-strip special case: a 300 ns PD pulse on the awake channel restarts the wake-up
 .include ../../netlist/sikel_strip.spice
 .include sleep.inc
-.param sleepstart=3u sleepstop=3.3u pulse1=2.6u pulse2=5u
+* the first pulse after the first READY (2.84 us) and before PD, the second after the second READY (5.14 us)
+* and after the baseline is read there
+.param sleepstart=3u sleepstop=3.3u pulse1=2.88u pulse2=5.2u
 
 .control
 save v(pd) v(ready) v(hit) v(outp) v(outn) v(outpawake) v(outnawake) v(xdut.bias_en_raw) v(xdut.run_raw)
@@ -66,9 +68,9 @@ let last = length(above) - 1
 let previous = length(above) - 2
 let rising = (above[1,$&last] gt above[0,$&previous])
 let stamps = time[1,$&last]
-let before_window = (stamps gt 2.6u) * (stamps lt 2.8u)
+let before_window = (stamps gt 2.85u) * (stamps lt 3u)
 let asleep_window = (stamps gt asserted) * (stamps lt ready_again)
-let after_window = (stamps gt 5u) * (stamps lt 5.2u)
+let after_window = (stamps gt 5.2u) * (stamps lt 5.5u)
 let hits_before = mean(rising * before_window) * length(rising)
 let hits_asleep = mean(rising * asleep_window) * length(rising)
 let hits_after = mean(rising * after_window) * length(rising)

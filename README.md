@@ -68,8 +68,14 @@ The planted faults (C1 at a unit cell, Cf drawn at twice its area, READY one clo
 gates of the input pair in the layout) are each caught, by the tail, peaking, sequencer and LVS checks.
 
 The drawn preamp (177 x 165 um) and shaper (156 x 122 um) pass the kit's DRC and match their schematics
-(`signoff run signoff/sikel_core.toml`), and the planted layout fault is caught by LVS. Crossings,
-mismatch and special cases are in doc/crossings.md, doc/mismatch.md and doc/special_cases.md.
+(`signoff run signoff/sikel_core.toml`), and the planted layout fault is caught by LVS. That configuration
+also holds each drawn block's loop to its phase margin on the two drawn blocks alone, with their bias and
+the postamp's input from the bench (benches/block_loop.inc); the same loops in the whole chain are the
+rows above. Crossings, mismatch and special cases are in doc/crossings.md, doc/mismatch.md and
+doc/special_cases.md.
+
+Not in this release: sixteen channels tiled with a shared bias and their crosstalk, which the
+specification leaves to later work.
 
 A whole `.ci/run` in a fresh clone with an empty HOME took 1037 s for `make test` on 8 cores, with both
 configurations (the channel and the drawn core) and their planted faults; it ended SIGNOFF OPEN for both,

@@ -198,15 +198,49 @@ baseline on the spread: 2.3, 6.5 and -0.7 mV at tt, slow_cold and fast_hot (puls
 
 ## The channel bench's baseline step is not a mismatch figure
 
-Over 30 mismatch samples the channel bench printed baseline steps of 1.1 to 45.9 mV. Its final baseline is
-the operating point of the awake core, a second ngspice run, and that run draws its own mismatch, so the
-two baselines of a sample belong to two different chips (they correlate by -0.05). Against the mean of the
-record's last 0.4 us the step is at most 0.29 mV in every sample (doc/mismatch.md). The locked row is
+Over 30 mismatch samples the channel bench printed baseline steps of 1.1 to 45.9 mV (0.9 to 51.7 mV in the
+latest run). Its final baseline is the operating point of the awake core, a second ngspice run, and that
+run draws its own mismatch, so the two baselines of a sample belong to two different chips (they correlate
+by -0.05, and by -0.01 in the latest run). Against the mean of the record's last 0.4 us the step is at most
+0.29 mV (0.31 mV) in every sample (doc/mismatch.md). The locked row is
 judged without samples, so its figure stands; under mismatch the step must be read from the record.
 
-## A short power-down leaves the baseline off at READY
+## The short power-down deck read the baseline on a pulse
 
-A 0.3 us PD pulse restarts the sequence correctly, but the baseline at READY then lies 4.35 mV from the
-awake point, against 0.19 mV after a 2 us power-down (`make special`, tt). Not every filter node of the
-bias and the preamp discharges in so short a sleep. It is not mended yet; a minimum sleep in the
-sequencer or active discharge of the filter capacitors while PD is high would remove it.
+The special case of a 0.3 us PD pulse printed a baseline 4.35 mV off at READY, against 0.19 mV after a
+1 us power-down, and the first guess was that some filter node of the bias or the preamp had not
+discharged. Scratch runs of the same deck showed otherwise: with no pulses, or with the second pulse
+moved away, the step was 0.190 mV. The deck's second pulse came at 5.0 us, 137 ns before the second READY
+(5.137 us), so the baseline was read on that pulse's tail, and its first pulse came before the first
+READY, so neither pulse could hit. The pulses now follow each READY (2.88 and 5.2 us): the baseline at
+READY is 0.16 mV off and each pulse outside the restart gives one hit (`make special`, tt). No circuit
+change was needed.
+
+## The preamp's tail mirror set the spread of the active power
+
+Over 30 mismatch samples 5 drew more than 1.8 mW (doc/mismatch.md). A scratch run of the awake chain
+with one supply source per block (schematic, tt, 30 samples) put almost all of the spread in the preamp:
+its current spread by 70 uA rms about 1140 uA, against 1.3 to 1.6 uA rms in each other block. The
+1.05 mA tail and its branches were mirrored 420 to 1 from one 1u/0.25u finger, MPREF, whose threshold
+mismatch alone moves the tail by several percent. MPREF is now four such fingers at 9.8 uA, fed by MNP
+drawn as a copy of MNIB, so the ratio is 105 to 1 and the tail stays at 2.45 uA a finger: the preamp's
+spread falls to 35.5 uA rms for 6.8 uA more current (8 uW). Eight fingers at twice the current gave
+29 uA rms, so the rest of the spread is no longer MPREF's, and the four kept are the cheaper choice.
+
+The second step took power from where it bought nothing. The VREF follower in the bias block ran at
+30 uA so that it could charge IN and the VREF filter during the wake-up, but an NMOS follower sources
+what its load takes, and its sink only pulls down. At 10 uA (MN4 and MN5 one third as wide, so VREF does
+not move) the channel draws 1.720 mW at tt instead of 1.743 mW, READY and the hits are unchanged, and the
+baseline at READY lies 0.14, 0.10 and 0.26 mV from its final value at tt, slow_cold and fast_hot (scratch
+run of the channel bench on the drawn core). The power-down current at fast_hot is 1.90 uA in that run,
+against 2.02 uA before both steps, which meets the stretch row.
+
+## The clamped wake-up was held to a leak-free baseline
+
+The channel bench's clamped case (PAD starting at VDD + 0.5 V, 10 nA of strip leakage through the sleep
+and the pulses) printed baseline steps of 1.89, 1.28 and 2.92 mV at tt, slow_cold and fast_hot, past the
+2 mV of the wake-up row. Its final baseline was the operating point of the awake core without the
+leakage, so the step held the leakage's own DC shift (2.03 mV at tt, `make special`), which belongs to
+the final baseline and not to the wake-up. The awake point of the clamped case now carries the same
+10 nA, and the steps are 0.14, 0.10 and 0.27 mV (`signoff sim signoff/sikel_strip.toml channel_clamped`,
+drawn core), as from a clean start.

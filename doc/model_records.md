@@ -18,8 +18,9 @@ below come from the bench model_records, which no row reads:
 
     signoff sim signoff/sikel_strip.toml model_records --corner tt,slow_cold,fast_hot -j 2
 
-It was run on the drawn preamp and shaper with the schematic postamp of this release, after its
-rework to a gain near 4 with a cap_cmim on each output. The run passed at every corner.
+It was run on the drawn preamp and shaper with the schematic postamp, discriminator and bias of this
+release (the preamp's four-finger tail mirror and the 10 uA VREF follower). The run passed at every
+corner.
 
 ## Model against transistors
 
@@ -50,16 +51,16 @@ given for comparison. fast_hot's pulse bench was not run on this postamp.
 
 | electrons | tt | slow_cold | fast_hot | tt, pulse bench | slow_cold, pulse bench |
 |---|---|---|---|---|---|
-| 2,500 | -2.11 | -8.20 | -2.41 | -1.94 | -5.47 |
-| 5,000 | -1.85 | -7.71 | -2.15 | -1.69 | -4.97 |
-| 10,000 | -1.32 | -6.57 | -1.62 | -1.21 | -4.00 |
-| 50,000 | +1.06 | +14.60 | +3.04 | +1.13 | +15.51 |
-| 75,000 | +1.46 | +8.94 | +1.82 | | |
-| 100,000 | -11.50 | -11.71 | -15.80 | | |
+| 2,500 | -2.11 | -8.11 | -2.44 | -1.95 | -5.36 |
+| 5,000 | -1.85 | -7.62 | -2.18 | -1.69 | -4.88 |
+| 10,000 | -1.33 | -6.51 | -1.64 | -1.21 | -3.94 |
+| 50,000 | +1.07 | +14.52 | +3.09 | +1.13 | +15.42 |
+| 75,000 | +1.47 | +8.82 | +1.91 | | |
+| 100,000 | -11.48 | -11.82 | -15.74 | | |
 
 The gain rises with the charge up to 50,000 electrons, because the follower speeds up with its current
 and gm3 carries nearly the whole strip current at the peak with a tail of only about 0.55 uA. The model
-puts gm3's saturation at 567, 582 and 541 nA. Past that the shaper's output stops at the level that the DC
+puts gm3's saturation at 567, 583 and 541 nA. Past that the shaper's output stops at the level that the DC
 sweep reached, which is what bends the 100,000-electron point down. From 50,000 electrons up the follower
 carries more than the 300 nA of its runs, and Tin is held at its last value there. At 50,000 electrons
 the model still lands within one percentage point of the pulse bench, but the 75,000 and 100,000-electron
@@ -72,22 +73,22 @@ ENC in electrons rms, by the 2,500-electron gain at each capacitance.
 | strip (pF) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | 0 | 413 | 358 | 483 |
-| 2.5 | 714 | 615 | 823 |
-| 5 | 1043 | 893 | 1177 |
-| 7.5 | 1335 | 1139 | 1488 |
-| 10 | 1596 | 1359 | 1766 |
-| 15 | 2058 | 1748 | 2258 |
-| 20 | 2468 | 2093 | 2699 |
+| 2.5 | 714 | 613 | 826 |
+| 5 | 1043 | 890 | 1181 |
+| 7.5 | 1335 | 1136 | 1492 |
+| 10 | 1597 | 1356 | 1770 |
+| 15 | 2059 | 1744 | 2263 |
+| 20 | 2468 | 2089 | 2705 |
 
 ## Pile-up
 
 A regular train of 25,000-electron pulses, 10 us long, read at its last pulse: the baseline just before it
-and its peak, both against the quiet baseline, in mV. A single pulse peaks at 190.0, 191.9 and 192.6 mV.
+and its peak, both against the quiet baseline, in mV. A single pulse peaks at 190.0, 192.1 and 192.4 mV.
 
 | rate | tt baseline | tt peak | slow_cold baseline | slow_cold peak | fast_hot baseline | fast_hot peak |
 |---|---|---|---|---|---|---|
-| 1 MHz | 0.03 | 190.1 | 0.06 | 192.3 | 0.04 | 192.7 |
-| 2 MHz | 0.34 | 191.5 | 0.81 | 197.7 | 0.46 | 194.7 |
+| 1 MHz | 0.03 | 190.1 | 0.06 | 192.5 | 0.03 | 192.6 |
+| 2 MHz | 0.34 | 191.5 | 0.81 | 197.9 | 0.46 | 194.5 |
 
 The shaper passes the strip's charge at DC, but with the 200 ns pole cancelled each pulse is over within
 about 300 ns. Only the residual tail piles up, so the baseline moves by under 1 mV. The model has no
@@ -101,10 +102,10 @@ sampling error.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 50 % point (e) | 5003 | 5019 | 5001 |
-| width (e) | 1033 | 885 | 1167 |
-| model ENC (e) | 1043 | 893 | 1177 |
-| output rms (mV) | 7.76 | 6.30 | 8.85 |
+| 50 % point (e) | 5003 | 5018 | 5001 |
+| width (e) | 1033 | 882 | 1170 |
+| model ENC (e) | 1043 | 890 | 1181 |
+| output rms (mV) | 7.76 | 6.29 | 8.87 |
 
 The pulse-height spectra of the same run give means of 18.5, 37.2, 74.9 and 190.0 mV for 2,500, 5,000,
 10,000 and 25,000 electrons at tt, each with the output rms as its width.
