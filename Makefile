@@ -24,8 +24,11 @@ build/xschem/%.spice: xschem/%.sch
 # the drawn core, from the schematic netlists
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# each KLayout run gets its own TMPDIR: the kit's PCell library writes fixed-name files in the temporary
+# folder at start-up and deletes them, so two runs at once (two fault copies) can remove each other's
 build/layout/%.gds: layout/core.py build/xschem/%.spice
-	$(KLAYOUT) -r layout/core.py -rd cell=$*
+	@mkdir -p build/tmp/layout-$*
+	TMPDIR=$(CURDIR)/build/tmp/layout-$* $(KLAYOUT) -r layout/core.py -rd cell=$*
 
 # Magic's extraction of the drawn cells, with each device's fingers merged so that benches run at schematic speed
 extract: $(DRAWN:%=build/extracted/%.merged.spice)
@@ -38,7 +41,8 @@ build/extracted/%.merged.spice: build/layout/%.gds layout/merge.py
 pictures: $(DRAWN:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/render.py
-	$(KLAYOUT) -r layout/render.py -rd cell=$*
+	@mkdir -p build/tmp/render-$*
+	TMPDIR=$(CURDIR)/build/tmp/render-$* $(KLAYOUT) -r layout/render.py -rd cell=$*
 
 rtl: build/rtl/wakeup_cosim.vvp
 

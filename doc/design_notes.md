@@ -244,3 +244,12 @@ leakage, so the step held the leakage's own DC shift (2.03 mV at tt, `make speci
 the final baseline and not to the wake-up. The awake point of the clamped case now carries the same
 10 nA, and the steps are 0.14, 0.10 and 0.27 mV (`signoff sim signoff/sikel_strip.toml channel_clamped`,
 drawn core), as from a clean start.
+
+## Two fault builds at once removed each other's PCell files
+
+A clean-clone CI run failed the c1_unit_cell fault with no catch: its layout build stopped in the kit's
+PCell library with "No such file or directory: /tmp/bondpad_code_pre.py". At start-up that library writes
+each preprocessed PCell module to the temporary folder under a fixed name and deletes it after import, and
+signoff builds the two circuit faults' copies at the same time, so one KLayout deleted the other's files.
+Earlier runs had simply not overlapped. Every KLayout run of the Makefile now has its own TMPDIR under
+build/tmp.
