@@ -175,8 +175,8 @@ the benches and the circuit; figures are those of the last sign-off run, listed 
        slow_cold (37.5 ns).
      - serious
      - Front end redesigned along the lever table; five attempts are recorded in
-       ``doc/design_notes.md``. With the constant-load discriminator (L4) ENC is 1028, 886 and 1152 e
-       at a peaking time of 33.6, 35.0 and 35.4 ns, so the ENC row is open; five more attempts on the
+       ``doc/design_notes.md``. With the constant-load discriminator (L4) ENC is 1028, 883 and 1155 e
+       at a peaking time of 33.6, 34.9 and 35.5 ns, so the ENC row is open; five more attempts on the
        postamp's poles are recorded.
      - ``enc`` and ``peaking`` rows at every corner; ``enc`` is listed in ``signoff/pending``.
    * - L4

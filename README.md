@@ -30,23 +30,25 @@ marked as such. The datasheet (doc/datasheet.md) has the same figures with their
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| gain (mV per 1000 e, 25,000 e) | at least 4 | 7.69 | 7.52 | 7.76 | pulse |
-| peaking time from the start of the current (ns) | 18 to 36 | 33.6 | 35.0 | 35.4 | pulse |
+| gain (mV per 1000 e, 25,000 e) | at least 4 | 7.69 | 7.53 | 7.75 | pulse |
+| peaking time from the start of the current (ns) | 18 to 36 | 33.6 | 34.9 | 35.5 | pulse |
 | tail 100 ns after the peak (%) | at most 8 | 0.04 | 0.27 | 0.47 | pulse |
-| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 1.9 | 15.5 | 1.4 | pulse |
-| output baseline (mV) | within 10 (project) | +2.3 | +6.5 | -0.7 | pulse |
-| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 1028 | 886 | 1152 | noise |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 1.9 | 15.4 | 1.4 | pulse |
+| output baseline (mV) | within 10 (project) | +2.3 | +6.5 | -0.6 | pulse |
+| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 1028 | 883 | 1155 | noise |
 | missed 10,000 e pulses, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
-| output baseline over the 8 samples, sigma (mV) | | 12.3 | 13.0 | 12.9 | threshold |
+| output baseline over the 8 samples, sigma (mV) | | 12.2 | 12.5 | 13.9 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
-| baseline at READY against the awake operating point (mV) | at most 2 | 0.17 | 0.17 | 0.31 | channel |
-| active power (mW) | at most 1.8 at tt | 1.73 | | | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 2.02 | channel |
+| baseline at READY against the awake operating point (mV) | at most 2 | 0.14 | 0.10 | 0.26 | channel |
+| active power (mW) | at most 1.8 at tt | 1.72 | | | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 1.90 | channel |
 | hits for four 25,000 e pulses after wake-up | 4 | 4 | 4 | 4 | channel |
 | phase margin of the preamp loop (deg) | at least 45 | 84.3 | 84.7 | 85.0 | preamp_loop |
 | phase margin of the gm2 loop (deg) | at least 45 | 85.5 | 83.8 | 88.8 | shaper_loop |
-| model peak against the transistors, 25,000 e (%) | at most 5 | 1.21 | 2.01 | 0.76 | model |
+| phase margin of the preamp loop, drawn preamp and shaper alone (deg) | at least 45 | 81.6 | 81.8 | 82.8 | preamp_loop, sikel_core |
+| phase margin of the gm2 loop, drawn preamp and shaper alone (deg) | at least 45 | 79.2 | 74.9 | 84.5 | shaper_loop, sikel_core |
+| model peak against the transistors, 25,000 e (%) | at most 5 | 1.21 | 2.02 | 0.75 | model |
 
 | sequencer figure | limit | value | bench |
 |---|---|---|---|
@@ -62,24 +64,24 @@ listed in `signoff/pending` with their attempts, and doc/design_notes.md explain
 first-cut discriminator loaded the postamp with a capacitance that followed its state, which made the
 small-signal response 3 ns slower than the 25,000-electron pulse that the peaking row measures, and
 flattered both figures (earlier releases reported 883 and 987 e). With a constant-load discriminator the
-same noise filter would peak after 36 ns, so the front end now misses ENC by 15 % at fast_hot, and only
+same noise filter would peak after 36 ns, so the front end now misses ENC by 15.5 % at fast_hot, and only
 a quieter preamp can close it. Every other binding row of the specification is met at the three corners.
 The planted faults (C1 at a unit cell, Cf drawn at twice its area, READY one clock early, and dummy
 gates of the input pair in the layout) are each caught, by the tail, peaking, sequencer and LVS checks.
 
 The drawn preamp (177 x 165 um) and shaper (156 x 122 um) pass the kit's DRC and match their schematics
-(`signoff run signoff/sikel_core.toml`), and the planted layout fault is caught by LVS. That configuration
-also holds each drawn block's loop to its phase margin on the two drawn blocks alone, with their bias and
-the postamp's input from the bench (benches/block_loop.inc); the same loops in the whole chain are the
-rows above. Crossings, mismatch and special cases are in doc/crossings.md, doc/mismatch.md and
+(`signoff run signoff/sikel_core.toml`, SIGNOFF PASS), and the planted layout fault is caught by LVS.
+That configuration also holds each drawn block's loop to its phase margin on the two drawn blocks alone,
+with their bias and the postamp's input from the bench (benches/block_loop.inc); the same loops in the
+whole chain are the rows above. Crossings, mismatch and special cases are in doc/crossings.md, doc/mismatch.md and
 doc/special_cases.md.
 
 Not in this release: sixteen channels tiled with a shared bias and their crosstalk, which the
 specification leaves to later work.
 
-A whole `.ci/run` in a fresh clone with an empty HOME took 1037 s for `make test` on 8 cores, with both
-configurations (the channel and the drawn core) and their planted faults; it ended SIGNOFF OPEN for both,
-with every failing item listed in `signoff/pending`.
+A whole `.ci/run` in a fresh clone with an empty HOME took 790 s for `make test` on 8 cores, with both
+configurations (the channel and the drawn core) and their planted faults; it ended SIGNOFF PASS for the
+drawn core and SIGNOFF OPEN for the channel, with every failing item listed in `signoff/pending`.
 
 ## Ports
 

@@ -54,28 +54,31 @@ in the last column. The model's agreement is in its own section.
 
 | characteristic | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| charge gain, 25,000 e (mV per 1000 e) | at least 4 | 7.69 | 7.52 | 7.76 | pulse |
-| gain of a 2,500 e pulse (mV per 1000 e) | | 7.54 | 7.11 | 7.65 | noise |
-| peaking time from the start of the current (ns) | 18 to 36 | 33.6 | 35.0 | 35.4 | pulse |
+| charge gain, 25,000 e (mV per 1000 e) | at least 4 | 7.69 | 7.53 | 7.75 | pulse |
+| gain of a 2,500 e pulse (mV per 1000 e) | | 7.54 | 7.13 | 7.64 | noise |
+| peaking time from the start of the current (ns) | 18 to 36 | 33.6 | 34.9 | 35.5 | pulse |
 | best trim code | | 3 | 1 | 6 | pulse |
 | tail 100 ns after the peak, best code (%) | at most 8 | 0.04 | 0.27 | 0.47 | pulse |
-| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 | 1.9 | 15.5 | 1.4 | pulse |
-| output baseline (mV) | within 10 | +2.3 | +6.5 | -0.7 | pulse |
-| output noise, rms (mV) | | 7.75 | 6.30 | 8.81 | noise |
-| ENC at 5 pF (e rms) | at most 1000 | 1028 | 886 | 1152 | noise |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 | 1.9 | 15.4 | 1.4 | pulse |
+| output baseline (mV) | within 10 | +2.3 | +6.5 | -0.6 | pulse |
+| output noise, rms (mV) | | 7.75 | 6.29 | 8.83 | noise |
+| ENC at 5 pF (e rms) | at most 1000 | 1028 | 883 | 1155 | noise |
 | missed 10,000 e pulses, threshold at 5,000 e, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of noisy baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
-| baseline at READY against its final value (mV) | at most 2 | 0.17 | 0.17 | 0.31 | channel |
-| active power (mW) | at most 1.8 at tt | 1.73 | 1.32 | 2.10 | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.10 | 0.005 | 2.02 | channel |
+| baseline at READY against its final value (mV) | at most 2 | 0.14 | 0.10 | 0.26 | channel |
+| active power (mW) | at most 1.8 at tt | 1.72 | 1.38 | 2.03 | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.10 | 0.005 | 1.90 | channel |
 | phase margin of the preamp loop (deg) | at least 45 | 84.3 | 84.7 | 85.0 | preamp_loop |
 | phase margin of the gm2 loop (deg) | at least 45 | 85.5 | 83.8 | 88.8 | shaper_loop |
+| phase margin of the preamp loop, drawn blocks alone (deg) | at least 45 | 81.6 | 81.8 | 82.8 | preamp_loop, sikel_core |
+| phase margin of the gm2 loop, drawn blocks alone (deg) | at least 45 | 79.2 | 74.9 | 84.5 | shaper_loop, sikel_core |
 
 The limits are the specification's, except the linearity and the output baseline, which are the
-project's own. Every figure except the power at slow_cold and fast_hot and the power-down current at tt
-and slow_cold comes from `signoff run signoff/sikel_strip.toml` in the clean-clone CI run of this
-release; those four come from the same benches run at the other corners with `signoff sim`. The ENC row
+project's own. Every figure comes from `signoff run` in the clean-clone CI run of this release: the
+phase margins of the drawn blocks alone from signoff/sikel_core.toml, the rest from
+signoff/sikel_strip.toml, where the power at slow_cold and fast_hot and the power-down current at tt and
+slow_cold are printed by the channel bench without a row. The ENC row
 is missed at tt and fast_hot and the linearity at slow_cold; both are explained in the design notes and
 listed as open.
 
@@ -87,7 +90,7 @@ listed as open.
 
 The gain per 1000 electrons rises with the charge. The postamp compresses softly at large pulses and
 takes back part of it, so at tt and fast_hot the gain stays within 2 % from 2,500 to 50,000 electrons.
-At slow_cold the shaper's own expansion reaches 15.5 % at 50,000 electrons (doc/design_notes.md).
+At slow_cold the shaper's own expansion reaches 15.4 % at 50,000 electrons (doc/design_notes.md).
 
 ## Noise
 
@@ -138,9 +141,9 @@ transistors at the same corner and code (the CI run of this release).
 
 | model against transistors | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| peak error, 25,000 e (%) | at most 5 | 1.21 | 2.01 | 0.76 |
-| peaking time, model / transistors (ns) | | 33.9 / 33.6 | 35.9 / 35.0 | 36.0 / 35.4 |
-| ENC at 5 pF, model / transistors (e) | | 1043 / 1028 | 893 / 886 | 1177 / 1151 |
+| peak error, 25,000 e (%) | at most 5 | 1.21 | 2.02 | 0.75 |
+| peaking time, model / transistors (ns) | | 33.9 / 33.6 | 35.8 / 34.9 | 36.1 / 35.5 |
+| ENC at 5 pF, model / transistors (e) | | 1043 / 1028 | 890 / 883 | 1181 / 1155 |
 
 The model's long records (linearity to 100,000 electrons, ENC against strip capacitance, pile-up at 1
 and 2 MHz, threshold scans at each corner) are in doc/model_records.md.

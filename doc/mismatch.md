@@ -20,7 +20,7 @@ The figures below come from that run.
 
 Every row of the specification holds in every sample. The output baseline spreads by 14 mV rms, half the
 28 mV of the first channel because the postamp's gain is lower, and the threshold bench's 8 samples at
-each corner agree (12 to 13 mV). The chip's threshold DAC must cover about plus and minus 45 mV of offset
+each corner agree (12 to 14 mV). The chip's threshold DAC must cover about plus and minus 45 mV of offset
 beside the 38 mV threshold. The linearity row, met at nominal tt with 1.9 %, is missed in 13 samples,
 because the shaper's expansion leaves little margin.
 

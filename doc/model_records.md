@@ -24,23 +24,24 @@ corner.
 
 ## Model against transistors
 
-From the model bench at each corner (the same runs' transistor figures beside it).
+From the model bench at each corner in the clean-clone CI run of this release (the same runs' transistor
+figures beside it).
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | trim code | 3 | 1 | 6 |
-| model peak at 25,000 e (mV) | 190.0 | 191.9 | 192.6 |
-| transistor peak (mV) | 192.3 | 188.1 | 194.0 |
-| peak error (%) | -1.21 | +2.01 | -0.76 |
-| model peaking time (ns) | 33.9 | 35.9 | 36.0 |
-| transistor peaking time (ns) | 33.6 | 35.0 | 35.4 |
-| model tail (%) | +0.76 | +1.49 | -0.08 |
+| model peak at 25,000 e (mV) | 190.0 | 192.1 | 192.4 |
+| transistor peak (mV) | 192.3 | 188.3 | 193.9 |
+| peak error (%) | -1.21 | +2.02 | -0.75 |
+| model peaking time (ns) | 33.9 | 35.8 | 36.1 |
+| transistor peaking time (ns) | 33.6 | 34.9 | 35.5 |
+| model tail (%) | +0.76 | +1.49 | -0.09 |
 | transistor tail (%) | +0.04 | +0.27 | -0.47 |
-| model ENC at 5 pF (e) | 1043 | 893 | 1177 |
-| transistor ENC at 5 pF (e) | 1028 | 886 | 1151 |
+| model ENC at 5 pF (e) | 1043 | 890 | 1181 |
+| transistor ENC at 5 pF (e) | 1028 | 883 | 1155 |
 
-Without its large-signal curves the model's 25,000-electron peak would be the linear one, 186.5, 176.0 and
-188.5 mV, so the front end's expansion is worth 2 to 9 % and must be in the model to meet the 5 % row at
+Without its large-signal curves the model's 25,000-electron peak would be the linear one, 186.4, 176.4 and
+188.3 mV, so the front end's expansion is worth 2 to 9 % and must be in the model to meet the 5 % row at
 slow_cold.
 
 ## Linearity
