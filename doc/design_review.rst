@@ -37,10 +37,10 @@ First review
        rise over a saturated shaper.
      - serious
      - IN and VREF are held at VSS while BIAS_EN is low; while RUN is low IN is tied to VREF, which a
-       10 uA NMOS follower drives.
+       30 uA follower drives.
      - ``channel`` bench, and ``channel_clamped`` (PAD starting at VDD + 0.5 V with 10 nA of leakage,
        against an awake point with the same leakage), run by hand with ``signoff sim`` on the drawn
-       core: READY at 1.837 us, baseline step 0.14 / 0.10 / 0.27 mV at tt / slow_cold / fast_hot and
+       core: READY at 1.837 us, baseline step 0.16 / 0.10 / 0.32 mV at tt / slow_cold / fast_hot and
        four hits, the same as from a clean start.
    * - R4
      - VREF noise enters like the input pair's. Unfiltered it costs thousands of electrons, and a slow

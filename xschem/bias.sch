@@ -88,23 +88,23 @@ C {lab_pin.sym} 420 130 0 0 {name=l43 lab=FGATE}
 C {lab_pin.sym} 380 160 0 0 {name=l44 lab=FGATE}
 C {lab_pin.sym} 420 190 0 0 {name=l45 lab=VSET}
 C {lab_pin.sym} 420 160 0 0 {name=l46 lab=VSS}
-T {replica of MN4 at its current} 440 150 0 0 0.2 0.2 {}
+T {replica of MN4 at a third of its current} 440 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 280 0 0 {name=R1 w=0.5e-6 l=72e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 250 0 0 {name=l47 lab=VSET}
 C {lab_pin.sym} 400 310 0 0 {name=l48 lab=VSS}
 T {40 k at 10 uA sets 0.40 V; rppd spreads only 10 %} 420 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 40 0 0 {name=MN4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 40 0 0 {name=MN4 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 10 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 620 40 0 0 {name=l50 lab=FGATE}
 C {lab_pin.sym} 660 70 0 0 {name=l51 lab=VBUF}
 C {lab_pin.sym} 660 40 0 0 {name=l52 lab=VSS}
-T {follower, 10 uA: it sources what IN and the filter take} 680 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 180 0 0 {name=MN5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, 30 uA to charge IN and the filter} 680 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 180 0 0 {name=MN5 l=2u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 150 0 0 {name=l53 lab=VBUF}
 C {lab_pin.sym} 620 180 0 0 {name=l54 lab=IREF}
 C {lab_pin.sym} 660 210 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 660 180 0 0 {name=l56 lab=VSS}
-T {10 uA sink, copy of MN0} 680 170 0 0 0.2 0.2 {}
+T {30 uA sink, three times MN0} 680 170 0 0 0.2 0.2 {}
 
 T {VREF filter} 900 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 900 40 0 0 {name=R2 w=0.5e-6 l=1000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

@@ -2,8 +2,8 @@
 
 Every bench except the sampled threshold bench was run once at each crossing of the ranges by
 `make crossings` (runs/crossings.toml), on the drawn core (preamp and shaper extracted, the other blocks
-schematic) with the constant-load discriminator, the cap_cmim postamp loads, the preamp's four-finger
-tail mirror and the 10 uA VREF follower. The figures below come from that run.
+schematic) with the constant-load discriminator, the cap_cmim postamp loads and the preamp's four-finger
+tail mirror. The figures below come from that run.
 
 | crossing | process, supply, temperature, passives | preamp PM (deg) | gm2 loop PM (deg) | gain (mV/ke) | peaking (ns) | best code | tail (%) | linearity (%) | ENC (e) | READY (us) | baseline step (mV) | hits |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

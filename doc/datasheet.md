@@ -126,7 +126,7 @@ releases the shaper, and HIT_EN and READY come 48 clocks after RUN.
 
 PD high clears every output at once, and a PD pulse of any length restarts the sequence from the
 beginning. After a power-down of 2 us or more the baseline at READY lies within 0.3 mV of its final
-value at every corner, and after a power-down of only 0.3 us it lies 0.16 mV off at tt (special case). The sequencer's own testbench (11,328 checked cycles, no
+value at every corner, and after a power-down of only 0.3 us it lies 0.18 mV off at tt (special case). The sequencer's own testbench (11,328 checked cycles, no
 failures, no unknown output after reset) and its routed layout on the kit's standard cells (no DRC
 violation, setup slack 4.10 ns and hold slack 0.082 ns at the slow and fast corners with a 5 % derate)
 are in the sign-off run.
@@ -154,7 +154,7 @@ At the crossings of the ranges (doc/crossings.md) both loops keep more than 82 d
 and the channel wakes and hits everywhere. The peaking time reaches 37.2 ns at ff, 1.14 V and 85 C and
 42.8 ns at ff, 85 C with wcs passives, and ENC reaches 1204 e at ss, -20 C with bcs passives. Over 30
 mismatch samples at tt (doc/mismatch.md) every row of the specification holds, the output baseline
-spreads by 14 mV rms and the active power by 3 % (2 samples above 1.8 mW). The special cases
+spreads by 14 mV rms and the active power by 3 % (3 samples above 1.8 mW). The special cases
 (doc/special_cases.md) behave as expected.
 
 ## Drawn core

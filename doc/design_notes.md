@@ -213,7 +213,7 @@ discharged. Scratch runs of the same deck showed otherwise: with no pulses, or w
 moved away, the step was 0.190 mV. The deck's second pulse came at 5.0 us, 137 ns before the second READY
 (5.137 us), so the baseline was read on that pulse's tail, and its first pulse came before the first
 READY, so neither pulse could hit. The pulses now follow each READY (2.88 and 5.2 us): the baseline at
-READY is 0.16 mV off and each pulse outside the restart gives one hit (`make special`, tt). No circuit
+READY is 0.18 mV off and each pulse outside the restart gives one hit (`make special`, tt). No circuit
 change was needed.
 
 ## The preamp's tail mirror set the spread of the active power
@@ -227,13 +227,14 @@ drawn as a copy of MNIB, so the ratio is 105 to 1 and the tail stays at 2.45 uA 
 spread falls to 35.5 uA rms for 6.8 uA more current (8 uW). Eight fingers at twice the current gave
 29 uA rms, so the rest of the spread is no longer MPREF's, and the four kept are the cheaper choice.
 
-The second step took power from where it bought nothing. The VREF follower in the bias block ran at
-30 uA so that it could charge IN and the VREF filter during the wake-up, but an NMOS follower sources
-what its load takes, and its sink only pulls down. At 10 uA (MN4 and MN5 one third as wide, so VREF does
-not move) the channel draws 1.720 mW at tt instead of 1.743 mW, READY and the hits are unchanged, and the
-baseline at READY lies 0.14, 0.10 and 0.26 mV from its final value at tt, slow_cold and fast_hot (scratch
-run of the channel bench on the drawn core). The power-down current at fast_hot is 1.90 uA in that run,
-against 2.02 uA before both steps, which meets the stretch row.
+A third attempt took power from the VREF follower in the bias block, which runs at 30 uA so that it can
+charge IN and the VREF filter during the wake-up. An NMOS follower sources what its load takes, and its
+sink only pulls down, so at 10 uA (MN4 and MN5 one third as wide, VREF unmoved) the channel drew 1.720
+instead of 1.743 mW at tt with READY and the hits unchanged, a wake-up baseline within 0.14, 0.10 and
+0.26 mV at tt, slow_cold and fast_hot, and 2 of 30 mismatch samples over 1.8 mW instead of 3. It was reverted:
+the fix of the design review's R3 fault asks for a VREF buffer of at least 30 uA, which must also pull IN
+down when PAD has been driven to a clamp, and the runs here start PAD at the upper clamp only. The
+follower stays at 30 uA, and 3 of 30 samples draw 1.811 to 1.830 mW.
 
 ## The clamped wake-up was held to a leak-free baseline
 
@@ -242,7 +243,7 @@ and the pulses) printed baseline steps of 1.89, 1.28 and 2.92 mV at tt, slow_col
 2 mV of the wake-up row. Its final baseline was the operating point of the awake core without the
 leakage, so the step held the leakage's own DC shift (2.03 mV at tt, `make special`), which belongs to
 the final baseline and not to the wake-up. The awake point of the clamped case now carries the same
-10 nA, and the steps are 0.14, 0.10 and 0.27 mV (`signoff sim signoff/sikel_strip.toml channel_clamped`,
+10 nA, and the steps are 0.16, 0.10 and 0.32 mV (`signoff sim signoff/sikel_strip.toml channel_clamped`,
 drawn core), as from a clean start.
 
 ## Two fault builds at once removed each other's PCell files

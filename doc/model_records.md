@@ -19,8 +19,7 @@ below come from the bench model_records, which no row reads:
     signoff sim signoff/sikel_strip.toml model_records --corner tt,slow_cold,fast_hot -j 2
 
 It was run on the drawn preamp and shaper with the schematic postamp, discriminator and bias of this
-release (the preamp's four-finger tail mirror and the 10 uA VREF follower). The run passed at every
-corner.
+release (with the preamp's four-finger tail mirror). The run passed at every corner.
 
 ## Model against transistors
 
