@@ -34,7 +34,8 @@ noise v(outp,outn) istrip1 dec 20 1k 1g 1
 print all > noise.txt
 reset
 save v(outp) v(outn) v(vthref)
-tran 0.1n 700n
+* the step is held to 50 ps: one mismatch sample at slow_cold stopped at 4 ns with a time step too small
+tran 0.1n 700n 0 0.05n
 wrdata pulse.txt v(outp)-v(outn) v(vthref)
 alterparam stripac=0
 alterparam seriesac=1

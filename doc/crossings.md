@@ -8,9 +8,9 @@ tail mirror. The figures below come from that run.
 | crossing | process, supply, temperature, passives | preamp PM (deg) | gm2 loop PM (deg) | gain (mV/ke) | peaking (ns) | best code | tail (%) | linearity (%) | ENC (e) | READY (us) | baseline step (mV) | hits |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | slow and cold | ss, 1.14 V, -20 C, wcs | 84.7 | 83.8 | 7.53 | 34.9 | 1 | 0.27 | 15.4 | 883 | 1.837 | 0.10 | 4 |
-| fast and hot at low supply | ff, 1.14 V, 85 C, bcs | 85.8 | 88.8 | 7.69 | 37.2 | 6 | 0.46 | 1.6 | 1126 | 1.837 | 0.27 | 4 |
-| slow and cold, fast passives | ss, 1.14 V, -20 C, bcs | 83.5 | 82.1 | 6.31 | 27.9 | 4 | 0.07 | 2.1 | 1204 | 1.837 | 0.02 | 4 |
-| fast and hot, slow passives | ff, 1.26 V, 85 C, wcs | 85.4 | 97.2 | 8.95 | 42.8 | 2 | 1.77 | 3.0 | 817 | 1.837 | 1.16 | 4 |
+| fast and hot at low supply | ff, 1.14 V, 85 C, bcs | 85.8 | 88.8 | 7.69 | 37.2 | 6 | 0.46 | 1.6 | 1126 | 1.837 | 0.33 | 4 |
+| slow and cold, fast passives | ss, 1.14 V, -20 C, bcs | 83.5 | 82.1 | 6.31 | 27.9 | 4 | 0.07 | 2.1 | 1204 | 1.837 | 0.00 | 4 |
+| fast and hot, slow passives | ff, 1.26 V, 85 C, wcs | 85.4 | 97.2 | 8.95 | 42.8 | 2 | 1.77 | 3.0 | 817 | 1.837 | 1.20 | 4 |
 
 Both loops keep more than 82 degrees everywhere, every crossing finds its best trim code inside 1 to 6,
 and the whole channel wakes and gives its four hits at each. The misses follow the time constants. The

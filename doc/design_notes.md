@@ -239,12 +239,12 @@ follower stays at 30 uA, and 3 of 30 samples draw 1.811 to 1.830 mW.
 ## The clamped wake-up was held to a leak-free baseline
 
 The channel bench's clamped case (PAD starting at VDD + 0.5 V, 10 nA of strip leakage through the sleep
-and the pulses) printed baseline steps of 1.89, 1.28 and 2.92 mV at tt, slow_cold and fast_hot, past the
-2 mV of the wake-up row. Its final baseline was the operating point of the awake core without the
-leakage, so the step held the leakage's own DC shift (2.03 mV at tt, `make special`), which belongs to
-the final baseline and not to the wake-up. The awake point of the clamped case now carries the same
-10 nA, and the steps are 0.16, 0.10 and 0.32 mV (`signoff sim signoff/sikel_strip.toml channel_clamped`,
-drawn core), as from a clean start.
+and the pulses) printed a baseline step of 2.86 mV at fast_hot, past the 2 mV of the wake-up row. Its
+final baseline was the operating point of the awake core without the leakage, so the step held the
+leakage's own DC shift (2.03 mV at tt, `make special`), which belongs to the final baseline and not to
+the wake-up. The awake point of the clamped case now carries the same 10 nA, and the steps are 0.16,
+0.10 and 0.32 mV (`signoff sim signoff/sikel_strip.toml channel_clamped`, drawn core), as from a clean
+start.
 
 ## Two fault builds at once removed each other's PCell files
 
@@ -254,3 +254,12 @@ each preprocessed PCell module to the temporary folder under a fixed name and de
 signoff builds the two circuit faults' copies at the same time, so one KLayout deleted the other's files.
 Earlier runs had simply not overlapped. Every KLayout run of the Makefile now has its own TMPDIR under
 build/tmp.
+
+## One threshold sample stopped on a time step
+
+With the four-finger tail mirror the mismatch draws changed, and the threshold bench's setting run of
+sample 7 at slow_cold stopped 4 ns into its transient with "Timestep too small" at the series-noise
+source, after the .noise of the same deck. The same deck ran through with the step limited to 50 ps, or
+with the print step at 0.05 or 0.2 ns; only the unlimited original failed. The setting transient now
+holds its step to 50 ps. This is a fragility of ngspice's step control on this sample, not a change in
+the circuit, and the figures of the other samples are unchanged by it.
