@@ -40,9 +40,9 @@ marked as such. The datasheet (doc/datasheet.md) has the same figures with their
 | HIT toggles in 5 us of baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
 | output baseline over the 8 samples, sigma (mV) | | 12.2 | 12.5 | 13.9 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
-| baseline at READY against the awake operating point (mV) | at most 2 | 0.14 | 0.10 | 0.26 | channel |
-| active power (mW) | at most 1.8 at tt | 1.72 | | | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 1.90 | channel |
+| baseline at READY against the awake operating point (mV) | at most 2 | 0.16 | 0.10 | 0.32 | channel |
+| active power (mW) | at most 1.8 at tt | 1.74 | | | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 2.04 | channel |
 | hits for four 25,000 e pulses after wake-up | 4 | 4 | 4 | 4 | channel |
 | phase margin of the preamp loop (deg) | at least 45 | 84.3 | 84.7 | 85.0 | preamp_loop |
 | phase margin of the gm2 loop (deg) | at least 45 | 85.5 | 83.8 | 88.8 | shaper_loop |
@@ -79,7 +79,7 @@ doc/special_cases.md.
 Not in this release: sixteen channels tiled with a shared bias and their crosstalk, which the
 specification leaves to later work.
 
-A whole `.ci/run` in a fresh clone with an empty HOME took 790 s for `make test` on 8 cores, with both
+A whole `.ci/run` in a fresh clone with an empty HOME took 879 s for `make test` on 8 cores, with both
 configurations (the channel and the drawn core) and their planted faults; it ended SIGNOFF PASS for the
 drawn core and SIGNOFF OPEN for the channel, with every failing item listed in `signoff/pending`.
 

@@ -66,9 +66,9 @@ in the last column. The model's agreement is in its own section.
 | missed 10,000 e pulses, threshold at 5,000 e, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of noisy baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
-| baseline at READY against its final value (mV) | at most 2 | 0.14 | 0.10 | 0.26 | channel |
-| active power (mW) | at most 1.8 at tt | 1.72 | 1.38 | 2.03 | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.10 | 0.005 | 1.90 | channel |
+| baseline at READY against its final value (mV) | at most 2 | 0.16 | 0.10 | 0.32 | channel |
+| active power (mW) | at most 1.8 at tt | 1.74 | 1.40 | 2.06 | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.10 | 0.005 | 2.04 | channel |
 | phase margin of the preamp loop (deg) | at least 45 | 84.3 | 84.7 | 85.0 | preamp_loop |
 | phase margin of the gm2 loop (deg) | at least 45 | 85.5 | 83.8 | 88.8 | shaper_loop |
 | phase margin of the preamp loop, drawn blocks alone (deg) | at least 45 | 81.6 | 81.8 | 82.8 | preamp_loop, sikel_core |
@@ -125,9 +125,9 @@ releases the shaper, and HIT_EN and READY come 48 clocks after RUN.
 | HIT_EN, READY | 74 | 1.84 us |
 
 PD high clears every output at once, and a PD pulse of any length restarts the sequence from the
-beginning. After a power-down of 2 us or more the baseline at READY lies within 0.3 mV of its final
-value at every corner, and after a power-down of only 0.3 us it lies 0.18 mV off at tt (special case). The sequencer's own testbench (11,328 checked cycles, no
-failures, no unknown output after reset) and its routed layout on the kit's standard cells (no DRC
+beginning. After a power-down of 1 us the baseline at READY lies within 0.32 mV of its final value at
+every corner, and after a power-down of only 0.3 us it lies 0.18 mV off at tt (special case). The
+sequencer's own testbench (11,328 checked cycles, no failures, no unknown output after reset) and its routed layout on the kit's standard cells (no DRC
 violation, setup slack 4.10 ns and hold slack 0.082 ns at the slow and fast corners with a 5 % derate)
 are in the sign-off run.
 

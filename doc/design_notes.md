@@ -261,5 +261,6 @@ With the four-finger tail mirror the mismatch draws changed, and the threshold b
 sample 7 at slow_cold stopped 4 ns into its transient with "Timestep too small" at the series-noise
 source, after the .noise of the same deck. The same deck ran through with the step limited to 50 ps, or
 with the print step at 0.05 or 0.2 ns; only the unlimited original failed. The setting transient now
-holds its step to 50 ps. This is a fragility of ngspice's step control on this sample, not a change in
-the circuit, and the figures of the other samples are unchanged by it.
+holds its step to 50 ps. On that sample the three variants that ran agree on the baseline (-19.985 mV)
+and on the first pulse's peak within 0.005 mV (scratch runs of the CI deck). This is a fragility of
+ngspice's step control on one sample, not a change in the circuit.
