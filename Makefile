@@ -7,7 +7,9 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = protection preamp shaper postamp discriminator bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 DRAWN = preamp shaper
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# each KLayout run gets its own TMPDIR: the kit's PCell library writes fixed-name files in the temporary
+# folder at start-up and deletes them, so two runs at once (two fault copies) can remove each other's
+KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all xschem rtl layout extract pictures special crossings mismatch datasheet model-records test pytest signoff channel clean
 
@@ -24,11 +26,8 @@ build/xschem/%.spice: xschem/%.sch
 # the drawn core, from the schematic netlists
 layout: $(DRAWN:%=build/layout/%.gds)
 
-# each KLayout run gets its own TMPDIR: the kit's PCell library writes fixed-name files in the temporary
-# folder at start-up and deletes them, so two runs at once (two fault copies) can remove each other's
 build/layout/%.gds: layout/core.py build/xschem/%.spice
-	@mkdir -p build/tmp/layout-$*
-	TMPDIR=$(CURDIR)/build/tmp/layout-$* $(KLAYOUT) -r layout/core.py -rd cell=$*
+	$(KLAYOUT) -r layout/core.py -rd cell=$*
 
 # Magic's extraction of the drawn cells, with each device's fingers merged so that benches run at schematic speed
 extract: $(DRAWN:%=build/extracted/%.merged.spice)
@@ -41,8 +40,7 @@ build/extracted/%.merged.spice: build/layout/%.gds layout/merge.py
 pictures: $(DRAWN:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/render.py
-	@mkdir -p build/tmp/render-$*
-	TMPDIR=$(CURDIR)/build/tmp/render-$* $(KLAYOUT) -r layout/render.py -rd cell=$*
+	$(KLAYOUT) -r layout/render.py -rd cell=$*
 
 rtl: build/rtl/wakeup_cosim.vvp
 

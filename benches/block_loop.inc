@@ -14,19 +14,7 @@ rvref vref_source vref 1k
 * the bias block's 8 pF filter on VREF
 cvref vref 0 8p
 
-* awake control levels through 100 ohm, as the inverters drive them
-ven en_source 0 {vdd}
-ren en_source en 100
-venb enb_source 0 0
-renb enb_source enb 100
-vrun run_source 0 {vdd}
-rrun run_source run 100
-vrunb runb_source 0 0
-rrunb runb_source runb 100
-* trim code 2, the nominal Rtc
-vtrim0 trim0 0 0
-vtrim1 trim1 0 {vdd}
-vtrim2 trim2 0 0
+.include loop_levels.inc
 
 * the postamp's input pair as the shaper's load
 cshout shout 0 130f

@@ -40,11 +40,11 @@ AWAKE_LEAKAGE = "ileak pad 0 {leakage}\n"
 def measure(folder, clamped):
     params = {"trimcode": TRIM_CODE} | (CLAMPED if clamped else {})
     run_deck(folder, "wake", ["channel.inc"], params, WAKE)
+    awake_params, awake_control = {"trimcode": TRIM_CODE}, AWAKE
     if clamped:
-        awake = {"trimcode": TRIM_CODE, "leakage": CLAMPED["leakage"]}, AWAKE_LEAKAGE + AWAKE
-    else:
-        awake = {"trimcode": TRIM_CODE}, AWAKE
-    log = run_deck(folder, "awake", ["core.inc"], *awake)
+        awake_params["leakage"] = CLAMPED["leakage"]
+        awake_control = AWAKE_LEAKAGE + AWAKE
+    log = run_deck(folder, "awake", ["core.inc"], awake_params, awake_control)
     if "transient op" in log.lower():
         raise MeasurementError("the awake operating point did not converge and fell back to a transient")
     record = Record(*read_columns(folder / "channel.txt", columns=6))
