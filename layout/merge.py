@@ -54,6 +54,39 @@ def merge(text):
     return "\n".join(out)
 
 
+def terminals(words):
+    """A device's model and its nets as a key that ignores the order of interchangeable terminals."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    model, nets = nodes[-1].lower(), [net.lower() for net in nodes[:-1]]
+    if model.startswith("sg13_"):
+        drain, gate, source, body = nets
+        return model, gate, body, frozenset((drain, source))
+    if model == "cap_cmim":
+        return model, *nets
+    return model, frozenset(nets[:2]), *nets[2:]
+
+
+def rename(text, schematic):
+    """Give each extracted device the schematic's name of the one device with its model and nets, so that
+    noise budgets and probes read as the schematic does. A device with no such single twin keeps its name."""
+    twins = {}
+    for line in schematic.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            twins.setdefault(terminals(words), []).append(words[0])
+    used, out = set(), []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            names = twins.get(terminals(words), [])
+            if len(names) == 1 and names[0] not in used:
+                used.add(names[0])
+                words[0] = names[0]
+                line = " ".join(words)
+        out.append(line)
+    return "\n".join(out)
+
+
 if __name__ == "__main__":
-    source, target = map(Path, sys.argv[1:3])
-    target.write_text(merge(source.read_text()))
+    source, target, schematic = map(Path, sys.argv[1:4])
+    target.write_text(rename(merge(source.read_text()), schematic.read_text()))

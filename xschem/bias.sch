@@ -78,21 +78,16 @@ C {lab_pin.sym} 900 -200 0 0 {name=l38 lab=VDD}
 T {equal to MP0, long L for output resistance} 400 -280 0 0 0.2 0.2 {}
 
 T {VREF: replica follower} 400 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 40 0 0 {name=MP5 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 10 0 0 {name=l39 lab=VDD}
-C {lab_pin.sym} 380 40 0 0 {name=l40 lab=PGATE}
-C {lab_pin.sym} 420 70 0 0 {name=l41 lab=FGATE}
-C {lab_pin.sym} 420 40 0 0 {name=l42 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MN3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l43 lab=FGATE}
 C {lab_pin.sym} 380 160 0 0 {name=l44 lab=FGATE}
 C {lab_pin.sym} 420 190 0 0 {name=l45 lab=VSET}
 C {lab_pin.sym} 420 160 0 0 {name=l46 lab=VSS}
 T {replica of MN4 at a third of its current} 440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 280 0 0 {name=R1 w=0.5e-6 l=72e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 280 0 0 {name=R1 w=0.5e-6 l=75.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 250 0 0 {name=l47 lab=VSET}
 C {lab_pin.sym} 400 310 0 0 {name=l48 lab=VSS}
-T {40 k at 10 uA sets 0.40 V; rppd spreads only 10 %} 420 270 0 0 0.2 0.2 {}
+T {42 k: VREF 0.46 V at tt, 0.40 V at slow_cold, 0.52 V at fast_hot} 420 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 40 0 0 {name=MN4 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 10 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 620 40 0 0 {name=l50 lab=FGATE}
@@ -160,3 +155,37 @@ C {sg13g2_pr/cap_cmim.sym} 700 560 0 0 {name=C7 model=cap_cmim w=25.8e-6 l=25.8e
 C {lab_pin.sym} 700 530 0 0 {name=l87 lab=VTHREF}
 C {lab_pin.sym} 700 590 0 0 {name=l88 lab=VSS}
 T {1 pF: resistor noise out of the threshold} 720 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 40 0 0 {name=MP5 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=q1 sig_type=std_logic lab=FGATE}
+C {lab_pin.sym} 380 40 0 0 {name=q2 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 420 10 0 1 {name=q3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 40 0 1 {name=q4 sig_type=std_logic lab=VDD}
+T {VREF current, rising with temperature} -300 640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 900 0 0 {name=MNW l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 870 0 1 {name=q5 sig_type=std_logic lab=PW}
+C {lab_pin.sym} -220 900 0 0 {name=q6 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -180 930 0 1 {name=q7 sig_type=std_logic lab=NWS}
+C {lab_pin.sym} -180 900 0 1 {name=q8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 760 0 0 {name=MPW l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 790 0 1 {name=q11 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 20 760 0 0 {name=q12 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 60 730 0 1 {name=q13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 760 0 1 {name=q14 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 760 0 0 {name=MPWSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 790 0 1 {name=q15 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 240 760 0 0 {name=q16 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 280 730 0 1 {name=q17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 760 0 1 {name=q18 sig_type=std_logic lab=VDD}
+T {Widlar: eight times MN0 on 10 kohm, 10 uA at tt} -300 820 0 0 0.2 0.2 {}
+T {rppd in both RW and R1: VREF follows T, not the resistor corner} -300 1120 0 0 0.2 0.2 {}
+T {PMOS diode, mirrored by MP5} 80 820 0 0 0.2 0.2 {}
+T {power-down: PW to VDD} 300 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -180 1030 0 0 {name=RW w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -180 1000 0 0 {name=q13 sig_type=std_logic lab=NWS}
+C {lab_pin.sym} -180 1060 0 0 {name=q14 sig_type=std_logic lab=NWQ}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1170 0 0 {name=MNWSW l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 1140 0 1 {name=q15 sig_type=std_logic lab=NWQ}
+C {lab_pin.sym} -220 1170 0 0 {name=q16 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -180 1200 0 1 {name=q17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 1170 0 1 {name=q18 sig_type=std_logic lab=VSS}
+T {power-down: opens the Widlar} -140 1250 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {post-amplifier: degenerated NMOS pair, rppd loads with PMOS bleed, cap_cmim load poles} -400 -800 0 0 0.4 0.4 {}
+T {post-amplifier: degenerated NMOS pair, rppd loads with PMOS bleed, load poles on the pin load} -400 -800 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -540 0 0 {name=p3 lab=OUTP}
@@ -42,7 +42,7 @@ N 20 -240 100 -240 {lab=VSS}
 C {lab_pin.sym} 100 -240 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} -20 -240 0 0 {name=l12 lab=IB}
 T {2 uA into the PMOS bias diode} 170 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=PPB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=PPB l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -90 20 -110 {lab=VDD}
 C {lab_pin.sym} 20 -110 0 1 {name=l13 lab=VDD}
 N 20 -30 20 -10 {lab=PB}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 -10 0 1 {name=l14 lab=PB}
 N 20 -60 100 -60 {lab=VDD}
 C {lab_pin.sym} 100 -60 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} -20 -60 0 0 {name=l16 lab=PB}
-T {PMOS bias diode, 1 uA per um} 170 -70 0 0 0.2 0.2 {}
+T {PMOS bias diode, 0.33 uA per um: low Vdsat in PB1 and PB2} 170 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=PPBSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 90 20 70 {lab=VDD}
 C {lab_pin.sym} 20 70 0 1 {name=l17 lab=VDD}
@@ -60,7 +60,7 @@ N 20 120 100 120 {lab=VDD}
 C {lab_pin.sym} 100 120 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} -20 120 0 0 {name=l20 lab=EN}
 T {EN low: PMOS bias gates to VDD} 170 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=PCB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=PCB l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 270 20 250 {lab=VDD}
 C {lab_pin.sym} 20 250 0 1 {name=l21 lab=VDD}
 N 20 330 20 350 {lab=VCP}
@@ -68,8 +68,8 @@ C {lab_pin.sym} 20 350 0 1 {name=l22 lab=VCP}
 N 20 300 100 300 {lab=VDD}
 C {lab_pin.sym} 100 300 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l24 lab=PB}
-T {2 uA into the cascode bias diode} 170 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MD l=14u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 uA into the cascode bias diode, density of PPB} 170 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MD l=1.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 450 20 430 {lab=VCP}
 C {lab_pin.sym} 20 430 0 1 {name=l25 lab=VCP}
 N 20 510 20 530 {lab=T}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 20 530 0 1 {name=l26 lab=T}
 N 20 480 100 480 {lab=VSS}
 C {lab_pin.sym} 100 480 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} -20 480 0 0 {name=l28 lab=VCP}
-T {VCP rides on the tail: pair Vds near 0.2 V at every corner} 170 470 0 0 0.2 0.2 {}
+T {VCP rides on the tail; short and narrow so it tracks K1: pair 50 mV above Vdsat at every corner} 170 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=VCSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 630 20 610 {lab=VCP}
 C {lab_pin.sym} 20 610 0 1 {name=l29 lab=VCP}
@@ -101,7 +101,7 @@ N 0 1260 0 1280 {lab=VSS}
 C {lab_pin.sym} 0 1280 0 1 {name=l36 lab=VSS}
 T {73 fF} 170 1220 0 0 0.2 0.2 {}
 T {pair} 660 -690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=M1 l=1u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=M1 l=0.5u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 -630 720 -650 {lab=D1}
 C {lab_pin.sym} 720 -650 0 1 {name=l37 lab=D1}
 N 720 -570 720 -550 {lab=S1}
@@ -109,8 +109,8 @@ C {lab_pin.sym} 720 -550 0 1 {name=l38 lab=S1}
 N 720 -600 800 -600 {lab=VSS}
 C {lab_pin.sym} 800 -600 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 680 -600 0 0 {name=l40 lab=GP}
-T {moderate inversion: soft compression at 50,000 e} 870 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -420 0 0 {name=M2 l=1u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion, gm/Id near 21; gate area as before} 870 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -420 0 0 {name=M2 l=0.5u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 -450 720 -470 {lab=D2}
 C {lab_pin.sym} 720 -470 0 1 {name=l41 lab=D2}
 N 720 -390 720 -370 {lab=S2}
@@ -118,20 +118,20 @@ C {lab_pin.sym} 720 -370 0 1 {name=l42 lab=S2}
 N 720 -420 800 -420 {lab=VSS}
 C {lab_pin.sym} 800 -420 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 680 -420 0 0 {name=l44 lab=INN}
-T {moderate inversion: soft compression at 50,000 e} 870 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -240 0 0 {name=RS1 w=1e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {weak inversion, gm/Id near 21; gate area as before} 870 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 -240 0 0 {name=RS1 w=3.9e-6 l=2.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 700 -270 700 -290 {lab=S1}
 C {lab_pin.sym} 700 -290 0 1 {name=l45 lab=S1}
 N 700 -210 700 -190 {lab=T}
 C {lab_pin.sym} 700 -190 0 1 {name=l46 lab=T}
-T {260 ohm} 870 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=RS2 w=1e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rhigh, 0.83 kohm: its TC and corner spread offset those of gm and RL} 870 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 -60 0 0 {name=RS2 w=3.9e-6 l=2.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 700 -90 700 -110 {lab=S2}
 C {lab_pin.sym} 700 -110 0 1 {name=l47 lab=S2}
 N 700 -30 700 -10 {lab=T}
 C {lab_pin.sym} 700 -10 0 1 {name=l48 lab=T}
-T {260 ohm} 870 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MT l=2u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rhigh, 0.83 kohm: its TC and corner spread offset those of gm and RL} 870 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MT l=2u w=58u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 90 720 70 {lab=T}
 C {lab_pin.sym} 720 70 0 1 {name=l49 lab=T}
 N 720 150 720 170 {lab=VSS}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 720 170 0 1 {name=l50 lab=VSS}
 N 720 120 800 120 {lab=VSS}
 C {lab_pin.sym} 800 120 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 680 120 0 0 {name=l52 lab=IB}
-T {56 uA tail} 870 110 0 0 0.2 0.2 {}
+T {58 uA tail} 870 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=K1 l=0.25u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 270 720 250 {lab=OUTN}
 C {lab_pin.sym} 720 250 0 1 {name=l53 lab=OUTN}
@@ -159,19 +159,19 @@ C {lab_pin.sym} 800 480 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 680 480 0 0 {name=l60 lab=VCP}
 T {cascode} 870 470 0 0 0.2 0.2 {}
 T {loads} 1360 -690 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=RL1 w=0.5e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=RL1 w=0.5e-6 l=49.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1400 -630 1400 -650 {lab=VDD}
 C {lab_pin.sym} 1400 -650 0 1 {name=l61 lab=VDD}
 N 1400 -570 1400 -550 {lab=OUTP}
 C {lab_pin.sym} 1400 -550 0 1 {name=l62 lab=OUTP}
-T {12.4 kohm: 1.8 % short, centres the shaper's offset drift} 1570 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -420 0 0 {name=RL2 w=0.5e-6 l=24.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {25.6 kohm: 1.4 % short, centres the baseline over corners} 1570 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -420 0 0 {name=RL2 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1400 -450 1400 -470 {lab=VDD}
 C {lab_pin.sym} 1400 -470 0 1 {name=l63 lab=VDD}
 N 1400 -390 1400 -370 {lab=OUTN}
 C {lab_pin.sym} 1400 -370 0 1 {name=l64 lab=OUTN}
-T {12.6 kohm: Tb near 8 ns with COP and the 250 fF pin load} 1570 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=PB1 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {26 kohm for a gain near 8; Tb near 8 ns with the 250 fF pin load} 1570 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=PB1 l=1u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 -270 1420 -290 {lab=VDD}
 C {lab_pin.sym} 1420 -290 0 1 {name=l65 lab=VDD}
 N 1420 -210 1420 -190 {lab=OUTP}
@@ -179,8 +179,8 @@ C {lab_pin.sym} 1420 -190 0 1 {name=l66 lab=OUTP}
 N 1420 -240 1500 -240 {lab=VDD}
 C {lab_pin.sym} 1500 -240 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1380 -240 0 0 {name=l68 lab=PB}
-T {4 uA bleed: CM 0.85 V} 1570 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=PB2 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16 uA, about half the pair current: CM 0.85 V, 0.80 V at slow_cold} 1570 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=PB2 l=1u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 -90 1420 -110 {lab=VDD}
 C {lab_pin.sym} 1420 -110 0 1 {name=l69 lab=VDD}
 N 1420 -30 1420 -10 {lab=OUTN}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 1420 -10 0 1 {name=l70 lab=OUTN}
 N 1420 -60 1500 -60 {lab=VDD}
 C {lab_pin.sym} 1500 -60 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 1380 -60 0 0 {name=l72 lab=PB}
-T {4 uA bleed: CM 0.85 V} 1570 -70 0 0 0.2 0.2 {}
+T {16 uA, about half the pair current: CM 0.85 V, 0.80 V at slow_cold} 1570 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 120 0 0 {name=WOP model=cparasitic C=5f spiceprefix=X}
 N 1400 90 1400 70 {lab=OUTP}
 C {lab_pin.sym} 1400 70 0 1 {name=l73 lab=OUTP}
@@ -201,16 +201,16 @@ C {lab_pin.sym} 1400 250 0 1 {name=l75 lab=OUTN}
 N 1400 330 1400 350 {lab=VSS}
 C {lab_pin.sym} 1400 350 0 1 {name=l76 lab=VSS}
 T {wire load} 1570 290 0 0 0.2 0.2 {}
-T {load pole: 5 times the discriminator input or more} 1360 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 480 0 0 {name=COP model=cap_cmim w=14.5e-6 l=14.5e-6 m=1 spiceprefix=X}
+T {load pole: RL against the pin load} 1360 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 480 0 0 {name=COP model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 N 1400 450 1400 430 {lab=OUTP}
 C {lab_pin.sym} 1400 430 0 1 {name=l77 lab=OUTP}
 N 1400 510 1400 530 {lab=VSS}
 C {lab_pin.sym} 1400 530 0 1 {name=l78 lab=VSS}
-T {330 fF against 36 fF} 1570 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=CON model=cap_cmim w=14.5e-6 l=14.5e-6 m=1 spiceprefix=X}
+T {14 fF trim on the 250 fF pin load} 1570 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=CON model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 N 1400 630 1400 610 {lab=OUTN}
 C {lab_pin.sym} 1400 610 0 1 {name=l79 lab=OUTN}
 N 1400 690 1400 710 {lab=VSS}
 C {lab_pin.sym} 1400 710 0 1 {name=l80 lab=VSS}
-T {330 fF against 36 fF} 1570 650 0 0 0.2 0.2 {}
+T {14 fF trim on the 250 fF pin load} 1570 650 0 0 0.2 0.2 {}

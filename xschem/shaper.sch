@@ -346,7 +346,7 @@ T {cascode, gain near 90} -890 1400 0 0 0.2 0.2 {}
 T {40 uA tail} -1040 1660 0 0 0.2 0.2 {}
 T {mirror, diode near the OUT level} -1520 1190 0 0 0.2 0.2 {}
 T {mirror, diode near the OUT level} -890 1190 0 0 0.2 0.2 {}
-T {Cf 27 fF, top plate on VG; half of gm3 with it} -480 1390 0 0 0.2 0.2 {}
+T {Cf 60 fF, top plate on VG; 2.3 times against 2.1 times gm3, the extra 10 % holds the peaking time} -480 1390 0 0 0.2 0.2 {}
 T {shorts Cf, takes the preamp bias while RUN is low} -610 1430 0 0 0.2 0.2 {}
 T {shorts Cf while RUN is low} -160 1370 0 0 0.2 0.2 {}
 T {gm4, integrator on C1} 340 980 0 0 0.3 0.3 {}
@@ -372,13 +372,13 @@ T {shorts R3 while TRIM2 is low} 3120 1370 0 0 0.2 0.2 {}
 T {holds C1 at RTN while RUN is low} 3530 1390 0 0 0.2 0.2 {}
 T {holds C1 at RTN while RUN is low} 3590 1210 0 0 0.2 0.2 {}
 T {gm3, feedback into VG} 4330 980 0 0 0.3 0.3 {}
-T {490 kohm: mirror noise near 4kT/R} 4090 1160 0 0 0.2 0.2 {}
-T {0.13 V drop, 0.18 V at slow_cold} 4860 1160 0 0 0.2 0.2 {}
-T {W/L 4 for headroom at ss and -20 C} 4090 1290 0 0 0.2 0.2 {}
-T {W/L 4 for headroom at ss and -20 C} 4860 1290 0 0 0.2 0.2 {}
-T {3.3 uS at 0.27 uA} 4090 1460 0 0 0.2 0.2 {}
-T {4.7 uS, Vov near 0.2 V for +-100 mV} 4860 1460 0 0 0.2 0.2 {}
-T {0.55 uA; wide and long so the 1:20 ratio to MB holds over corners} 4830 1660 0 0 0.2 0.2 {}
+T {230 kohm, 1/2.1 of the old length: M3A and P3B keep their headroom} 4090 1160 0 0 0.2 0.2 {}
+T {0.14 V drop, 0.22 V at slow_cold} 4860 1160 0 0 0.2 0.2 {}
+T {two fingers of W/L 4 for headroom at ss and -20 C} 4090 1290 0 0 0.2 0.2 {}
+T {two fingers of W/L 4 for headroom at ss and -20 C} 4860 1290 0 0 0.2 0.2 {}
+T {7.6 uS at 0.6 uA: 2.1 times gm3 halves the shaper swing} 4090 1460 0 0 0.2 0.2 {}
+T {Vov near 0.2 V; fingers at the old width, so the density holds over corners} 4860 1460 0 0 0.2 0.2 {}
+T {1.2 uA; two fingers of the old 2 um, so the ratio to MB holds over corners} 4830 1660 0 0 0.2 0.2 {}
 T {gm-C shaper: gm2 integrator on Cf, gm4 and gm3 close the RLC loop, Rtc cancels the 200 ns tail} -1700 -300 0 0 0.4 0.4 {}
 C {iopin.sym} -40 1335 0 0 {name=p1 lab=VG}
 C {ipin.sym} -1700 60 0 0 {name=p2 lab=VGSENSE}
@@ -424,7 +424,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -980 1350 0 0 {name=K2B l=0.5u w=10u ng=2 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} -1130 1610 0 0 {name=M2T l=2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1240 1200 0 1 {name=P2A l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -980 1200 0 0 {name=P2B l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -380 1305 2 0 {name=CF model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -380 1305 2 0 {name=CF model=cap_cmim w=6.25e-6 l=6.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1470 0 1 {name=M4A l=2u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1470 0 0 {name=M4B l=2u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1350 0 1 {name=K4A l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -433,13 +433,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 530 1610 0 0 {name=M4T l=2u w=7.7u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1200 0 1 {name=P4A l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 1200 0 0 {name=P4B l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1000 1305 0 0 {name=C1 model=cap_cmim w=31.4e-6 l=31.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4410 1470 0 1 {name=M3A l=2u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4770 1470 0 0 {name=M3B l=2u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4570 1610 0 0 {name=M3T l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4410 1300 0 1 {name=P3A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4770 1300 0 0 {name=P3B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 4390 1180 0 0 {name=R3A w=0.5e-6 l=180e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 4790 1180 0 1 {name=R3B w=0.5e-6 l=180e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4410 1470 0 1 {name=M3A l=2u w=0.42u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4770 1470 0 0 {name=M3B l=2u w=0.42u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4570 1610 0 0 {name=M3T l=12u w=4.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4410 1300 0 1 {name=P3A l=0.5u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4770 1300 0 0 {name=P3B l=0.5u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 4390 1180 0 0 {name=R3A w=0.5e-6 l=71.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 4790 1180 0 1 {name=R3B w=0.5e-6 l=71.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1320 1305 0 1 {name=R0 w=0.5e-6 l=12.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1760 1305 2 1 {name=R1 w=0.5e-6 l=9.45e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2540 1305 0 1 {name=R2 w=0.5e-6 l=18.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
