@@ -11,7 +11,7 @@ DRAWN = preamp shaper
 # folder at start-up and deletes them, so two runs at once (two fault copies) can remove each other's
 KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all xschem rtl layout extract pictures special crossings mismatch datasheet model-records test pytest signoff channel clean
+.PHONY: all xschem rtl layout extract pictures special noise-budget crossings mismatch datasheet model-records test pytest signoff channel clean
 
 all: xschem rtl extract
 
@@ -32,9 +32,9 @@ build/layout/%.gds: layout/core.py build/xschem/%.spice
 # Magic's extraction of the drawn cells, with each device's fingers merged so that benches run at schematic speed
 extract: $(DRAWN:%=build/extracted/%.merged.spice)
 
-build/extracted/%.merged.spice: build/layout/%.gds layout/merge.py
+build/extracted/%.merged.spice: build/layout/%.gds layout/merge.py build/xschem/%.spice
 	signoff extract signoff/sikel_core.toml $*
-	python3 layout/merge.py build/extracted/$*.spice $@
+	python3 layout/merge.py build/extracted/$*.spice $@ build/xschem/$*.spice
 
 # committed pictures of the drawn cells
 pictures: $(DRAWN:%=doc/layout_%.png)
@@ -70,16 +70,22 @@ channel: all
 clean:
 	rm -rf build
 
-# special cases at tt, recorded in doc/special_cases.md and not judged
-special: xschem rtl
+# special cases on the drawn core, recorded in doc/special_cases.md and not judged: all at tt, the overload
+# at slow_cold and fast_hot as well
+special: all
 	signoff sim runs/special.toml leakage overload pd_pulse pd_short trim_change vth_low --corner tt -j 3 --out build/special
+	signoff sim runs/special.toml overload --corner slow_cold,fast_hot -j 2 --out build/special_overload
+
+# doc/noise_budget.md from the noise and front_op benches at tt, slow_cold and fast_hot
+noise-budget: all
+	python3 doc/noise_budget.py
 
 # each block's shortest bench once at the crossings of the specification's ranges, on the drawn core
 comma := ,
 space := $(subst ,, )
 CROSSINGS = slow_cold fast_hot_low slow_cold_bcs fast_hot_wcs
 crossings: all
-	signoff sim runs/crossings.toml preamp_loop shaper_loop pulse noise channel --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 3 --out build/crossings
+	signoff sim runs/crossings.toml preamp_loop shaper_loop pulse noise channel front_op --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 3 --out build/crossings
 
 # 30 fixed-seed mismatch samples of pulse and channel at tt, on the drawn core; about 40 minutes on 4 cores
 mismatch: all

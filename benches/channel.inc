@@ -26,13 +26,13 @@ evth vth_source 0 vthref 0 1
 vthoffset vth_offset vth_source 60m
 rvth vth_offset vth 1k
 
-* strip with its leakage, and four pulses 1 us apart after READY
+* strip with its leakage, four pulses 0.5 us apart after READY, then 3.5 us of quiet for the final baseline
 cstrip pad 0 5p
 ileak pad 0 {leakage}
 istrip1 pad 0 exp(0 {ipeak} 3u 1n 3u 200n)
-istrip2 pad 0 exp(0 {ipeak} 4u 1n 4u 200n)
-istrip3 pad 0 exp(0 {ipeak} 5u 1n 5u 200n)
-istrip4 pad 0 exp(0 {ipeak} 6u 1n 6u 200n)
+istrip2 pad 0 exp(0 {ipeak} 3.5u 1n 3.5u 200n)
+istrip3 pad 0 exp(0 {ipeak} 4u 1n 4u 200n)
+istrip4 pad 0 exp(0 {ipeak} 4.5u 1n 4.5u 200n)
 .ic v(pad)={padstart}
 
 xdut pad outp outn hit vth vthref trim0 trim1 trim2 pd clk ready iref vdd 0 sikel_strip

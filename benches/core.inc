@@ -1,8 +1,10 @@
 * awake core with one strip pulse at 100 ns
 .param trimcode=0 nelectrons=25000
 .param charge={10*nelectrons*1.602177e-19}
-* EXP gives Q/(200n - 1n) exp(-t/200n) minus its 1 ns rise, so the whole charge is Q
-.param ipeak={charge/199n}
+* the strip's ion current decays in 200 ns and rises in 1 ns; a delta of charge is 1 ns with a 0.1 ns rise
+.param tstrip=200n trise=1n
+* EXP gives Q/(tstrip - trise) exp(-t/tstrip) minus its rise, so the whole charge is Q
+.param ipeak={charge/(tstrip-trise)}
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -28,7 +30,7 @@ rvth vth_source vth 1k
 * strip: 5 pF and the exponential current pulled out of PAD
 cstrip pad 0 5p
 * the AC value makes istrip the input of .noise
-istrip pad 0 dc 0 ac 1 exp(0 {ipeak} 100n 1n 100n 200n)
+istrip pad 0 dc 0 ac 1 exp(0 {ipeak} 100n {trise} 100n {tstrip})
 
 xdut pad outp outn hit vth vthref trim0 trim1 trim2 bias_en run hit_en iref vdd 0 sikel_strip_core
 

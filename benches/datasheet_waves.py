@@ -18,6 +18,7 @@ CHARGES = (2500, 5000, 10000, 25000, 50000)
 SMALL = 2500
 CODES = range(8)
 STRIP_PF = (0, 2, 5, 10, 15, 20)
+LOAD_FF = (100, 250, 500)
 # The model takes Tin as linear in the strip capacitance, and at tt that line falls below zero short of 0 pF,
 # so its curve starts at 1 pF.
 MODEL_STRIP_PF = np.arange(1, 20.5, 1.0)
@@ -61,15 +62,26 @@ def write(path, header, *columns):
     np.savetxt(path, np.column_stack(columns), fmt="%.6e", header=header)
 
 
-def strip_control(code):
-    """A 2,500-electron pulse and .noise at each strip capacitance. alter follows reset, which would undo it."""
+def sweep_control(code, name, steps):
+    """A 2,500-electron pulse and .noise at each step. alter follows reset, which would undo it."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)",
              f"alterparam trimcode = {code}", f"alterparam nelectrons = {SMALL}"]
-    for strip_pf in STRIP_PF:
-        lines += ["reset", f"alter cstrip = {strip_pf}p", "tran 0.1n 350n",
-                  f"wrdata strip_pulse_{strip_pf}pf.txt v(outp)-v(outn)",
-                  f"noise {NOISE}", f"print all > strip_noise_{strip_pf}pf.txt"]
+    for label, alters in steps:
+        lines += ["reset", *alters, "tran 0.1n 350n", f"wrdata {name}_pulse_{label}.txt v(outp)-v(outn)",
+                  f"noise {NOISE}", f"print all > {name}_noise_{label}.txt"]
     return "\n".join(lines) + "\n.endc\n"
+
+
+def small_sweep(folder, code, name, steps):
+    """ENC and the 2,500-electron peaking time at each step of a sweep, by each step's own gain."""
+    run_deck(folder, name, ["core.inc"], {}, sweep_control(code, name, steps))
+    enc, peaking = [], []
+    for label, _ in steps:
+        small = pulse(*read_columns(folder / f"{name}_pulse_{label}.txt"), PULSE_START)
+        total, _ = read_summary(folder / f"{name}_noise_{label}.txt")
+        enc.append(total / (small.peak / SMALL))
+        peaking.append(small.peaking_time * 1e9)
+    return enc, peaking
 
 
 def pulses(folder, sweep):
@@ -95,14 +107,18 @@ def noise(folder, code, small):
 
 
 def strip_enc(folder, code):
-    run_deck(folder, "strip", ["core.inc"], {}, strip_control(code))
-    enc = []
-    for strip_pf in STRIP_PF:
-        small = pulse(*read_columns(folder / f"strip_pulse_{strip_pf}pf.txt"), PULSE_START)
-        total, _ = read_summary(folder / f"strip_noise_{strip_pf}pf.txt")
-        enc.append(total / (small.peak / SMALL))
+    steps = [(f"{strip_pf}pf", [f"alter cstrip = {strip_pf}p"]) for strip_pf in STRIP_PF]
+    enc, peaking = small_sweep(folder, code, "strip", steps)
     write(folder / "ds_enc_cstrip.txt", "strip_pf enc_e", STRIP_PF, enc)
-    return dict(zip(STRIP_PF, enc))
+    write(folder / "ds_peaking_cstrip.txt", "strip_pf peaking_ns", STRIP_PF, peaking)
+    return dict(zip(STRIP_PF, enc)), dict(zip(STRIP_PF, peaking))
+
+
+def load_enc(folder, code):
+    """The postamp's output pole is mostly the load on OUTP and OUTN, so ENC and peaking follow it."""
+    steps = [(f"{load_ff}ff", [f"alter coutp = {load_ff}f", f"alter coutn = {load_ff}f"]) for load_ff in LOAD_FF]
+    enc, peaking = small_sweep(folder, code, "load", steps)
+    return dict(zip(LOAD_FF, enc)), dict(zip(LOAD_FF, peaking))
 
 
 def model_enc(folder):
@@ -143,10 +159,15 @@ def measure(folder):
         "enc_e": enc,
     }
     figures |= {f"peak_mv_{electrons}": shaped[electrons].peak * 1e3 for electrons in CHARGES}
+    enc, peaking = load_enc(folder, code)
+    figures |= {f"enc_e_load_{load_ff}ff": value for load_ff, value in enc.items()}
+    figures |= {f"peaking_small_ns_load_{load_ff}ff": value for load_ff, value in peaking.items()}
 
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         figures["ready_us"] = wake(folder, code) * 1e6
-        figures |= {f"enc_e_{strip_pf}pf": value for strip_pf, value in strip_enc(folder, code).items()}
+        enc, peaking = strip_enc(folder, code)
+        figures |= {f"enc_e_{strip_pf}pf": value for strip_pf, value in enc.items()}
+        figures |= {f"peaking_small_ns_{strip_pf}pf": value for strip_pf, value in peaking.items()}
         model_code, curve = model_enc(folder)
         figures["model_trim_code"] = model_code
         figures |= {f"model_enc_e_{strip_pf:g}pf": curve[strip_pf] for strip_pf in (1, 5, 10, 20)}

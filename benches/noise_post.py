@@ -30,7 +30,10 @@ def measure(folder):
         if other == code:
             best_total, best_devices = total, devices
             figures["gain_small_mv_per_ke"] = volts_per_electron * 1e6
-    figures = {"enc_e": enc[code], "noise_rms_mv": best_total * 1e3, "trim_code": code} | figures
+    # the field's convention: the same noise by the gain of 2,500 electrons as a delta of 1 ns
+    delta = pulse(*read_columns(folder / f"delta_{code}_{SMALL}.txt"), PULSE_START)
+    figures = {"enc_e": enc[code], "enc_delta_e": best_total / (delta.peak / SMALL),
+               "noise_rms_mv": best_total * 1e3, "trim_code": code} | figures
     for block, share in shares(best_total, best_devices, BLOCKS).items():
         figures[f"{block}_share_pct"] = share
     ranked = sorted(best_devices.items(), key=lambda item: -item[1])[:8]

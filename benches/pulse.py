@@ -9,7 +9,8 @@ from sikel.waveform import best_code, gain_deviations, gain_mv_per_ke, pulse, re
 
 PULSE_START = 100e-9
 ELECTRONS = 25000
-LINEARITY = (2500, 5000, 10000, 50000)
+SMALL = 2500
+LINEARITY = (SMALL, 5000, 10000, 50000)
 CODES = range(8)
 
 SWEEP = """\
@@ -53,6 +54,8 @@ def measure(folder):
     }
     others = sweep(folder, "linearity", [code], LINEARITY)
     peaks = {electrons: others[code, electrons].peak for electrons in LINEARITY} | {ELECTRONS: best.peak}
+    # the small pulse's own peaking time, so that a load that follows the signal can't flatter the row
+    figures["peaking_small_ns"] = others[code, SMALL].peaking_time * 1e9
     deviations = gain_deviations(peaks, ELECTRONS)
     figures |= {f"gain_deviation_pct_{electrons}": value for electrons, value in deviations.items()}
     figures["linearity_pct"] = max(abs(value) for value in deviations.values())

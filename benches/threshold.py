@@ -24,7 +24,8 @@ HIT_WINDOW = 200e-9
 BLOCKS = ("protection", "preamp", "shaper", "postamp", "discriminator", "bias")
 # Noise that enters as a voltage in series with the strip; every other device counts as parallel.
 SERIES_BLOCKS = ("protection", "bias")
-PREAMP_PARALLEL = ("xmsink", "xmsource")
+# the follower's bias sources and the overload catcher inject current at IN and OUT
+PREAMP_PARALLEL = ("xmpfs", "xrpfs", "xmnfs", "xrnfs", "xmnk")
 
 FIRST = """\
 .control

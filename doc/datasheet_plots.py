@@ -1,9 +1,6 @@
 """Generates the datasheet's plots, doc/datasheet_*.png, from the datasheet_waves bench of runs/datasheet.toml."""
 
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,10 +12,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from sikel.spice import signoff_sim, source_label  # noqa: E402
+from sikel.waveform import MeasurementError  # noqa: E402
+
 DOC = ROOT / "doc"
 OUT = "build/datasheet"
 CORNERS = ("tt", "slow_cold", "fast_hot")
-CELLS = ("protection", "preamp", "shaper", "postamp", "discriminator", "bias")
 CHARGES = (2500, 5000, 10000, 25000, 50000)
 THRESHOLD_CHARGE = 5000
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
@@ -33,26 +33,10 @@ class PlotError(Exception):
 
 def simulate():
     """Run the bench at the three corners; return the drawn cells that signoff simulated as extracted."""
-    command = ["signoff", "sim", "runs/datasheet.toml", "datasheet_waves", "--corner", ",".join(CORNERS),
-               "-j", "4", "--out", OUT]
-    # the bench's python3 is the interpreter that runs this script
-    env = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}")
-    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
-    sys.stdout.write(done.stdout)
-    sys.stderr.write(done.stderr)
-    if done.returncode:
-        raise PlotError(f"signoff sim exited with {done.returncode}")
-    match = re.search(r"^Not a sign-off\. Schematic of ([^;]*);", done.stdout, re.M)
-    if not match:
-        raise PlotError("signoff sim did not say which cells it simulated from their schematics")
-    schematic = {word.strip() for word in match[1].split(",")}
-    return [cell for cell in CELLS if cell not in schematic]
-
-
-def source_label(extracted):
-    if not extracted:
-        return "transistors, every block from its schematic"
-    return f"transistors, {' and '.join(extracted)} extracted from layout, other blocks schematic"
+    try:
+        return signoff_sim("runs/datasheet.toml", ["datasheet_waves"], CORNERS, OUT, 4)
+    except MeasurementError as error:
+        raise PlotError(str(error)) from None
 
 
 def folder(corner):
@@ -182,8 +166,15 @@ def enc_cstrip(values, source):
     axes.set_xlabel("strip capacitance (pF)")
     axes.set_ylabel("ENC (electrons rms)")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="lower right")
-    axes.set_title(f"ENC against strip capacitance at tt, trim code {values['tt']['trim_code']:.0f}\n"
+    strip, peaking = columns("tt", "peaking_cstrip")
+    right = axes.twinx()
+    right.plot(strip, peaking, "s--", color="tab:blue", label="peaking time of the 2,500-electron pulse")
+    right.set_ylabel("peaking time from the start of the current (ns)", color="tab:blue")
+    right.set_ylim(0, 60)
+    lines = axes.get_legend_handles_labels()
+    more = right.get_legend_handles_labels()
+    axes.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="lower right")
+    axes.set_title(f"ENC and peaking time against strip capacitance at tt, trim code {values['tt']['trim_code']:.0f}\n"
                    f"points: {source}\ncurve: behavioural model fitted to the same transistor runs", fontsize=9)
     save(figure, "datasheet_enc_cstrip.png")
 

@@ -1,7 +1,6 @@
 """Wake-up, power and hit figures of the whole channel from one transient record."""
 
 import dataclasses
-from pathlib import Path
 
 import numpy as np
 
@@ -27,8 +26,12 @@ def rising_edges(time, value, level, start=0.0, stop=None):
     return [float(t) for t in times if start <= t <= stop]
 
 
-def figures(record, vdd, pulse_times, final, release_time=1e-6, window=200e-9, settle_span=20e-9):
-    """final: V(OUTP) - V(OUTN) of the awake channel at its operating point, no pulse."""
+def figures(record, vdd, pulse_times, final_window, release_time=1e-6, window=200e-9, settle_span=20e-9,
+            quiet_after=2e-6):
+    """final_window: (start, stop) of the record's quiet stretch, long after the last pulse, whose mean is
+    the final baseline of the awake channel."""
+    if final_window[0] < pulse_times[-1] + quiet_after:
+        raise MeasurementError("the final baseline's window starts too soon after the last pulse")
     half = vdd / 2
     released = crossing(record.time, record.pd, half, release_time - 50e-9, rising=False)
     if released is None:
@@ -41,6 +44,7 @@ def figures(record, vdd, pulse_times, final, release_time=1e-6, window=200e-9, s
     asleep = -window_mean(record.time, record.supply, released - 500e-9, released - 50e-9)
     awake = -window_mean(record.time, record.supply, pulse_times[0] - 300e-9, pulse_times[0] - 20e-9)
     at_ready = window_mean(record.time, record.output, ready, ready + settle_span)
+    final = window_mean(record.time, record.output, *final_window)
     edges = rising_edges(record.time, record.hit, half, start=ready)
     inside = [any(start <= edge <= start + window for edge in edges) for start in pulse_times]
     return {
@@ -53,18 +57,3 @@ def figures(record, vdd, pulse_times, final, release_time=1e-6, window=200e-9, s
         "pulses_with_hit": sum(inside),
         "hit_high_before_ready": int(np.any(record.hit[(record.time > released) & (record.time < ready)] > half)),
     }
-
-
-def read_operating_point(path):
-    """V(OUTP) - V(OUTN) from ngspice's `print v(outp)-v(outn)` after an op analysis."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    for line in path.read_text().split("\n"):
-        name, _, value = line.partition("=")
-        if name.strip().replace(" ", "") == "v(outp)-v(outn)":
-            try:
-                return float(value)
-            except ValueError:
-                break
-    raise MeasurementError(f"{path}: no operating point of V(OUTP) - V(OUTN)")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate, optimize, signal, special
 
-from .noise import block_of
+from .noise import block_of, read_spectra
 from .waveform import MeasurementError, pulse, read_columns
 
 ELECTRON = 1.602177e-19
@@ -450,58 +450,13 @@ def read_transfers(path, count=3):
     return frequency, [columns[1 + 2 * n] + 1j * columns[2 + 2 * n] for n in range(count)]
 
 
-def read_raw(path):
-    """(plot name, {vector: values}) of an ngspice binary raw file of real vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasurementError(f"{path}: no binary section")
-    header = data[:marker].decode("ascii", "replace").split("\n")
-    fields, names = {}, []
-    for number, line in enumerate(header):
-        if line.startswith("Variables:"):
-            names = [words.split()[1] for words in header[number + 1:] if words.strip()]
-            break
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
-    try:
-        variables, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise MeasurementError(f"{path}: no variable or point count in the header") from None
-    if fields.get("Flags") != "real" or len(names) != variables:
-        raise MeasurementError(f"{path}: expected {variables} real variables, found {len(names)}")
-    body = data[marker + len("Binary:\n"):]
-    if len(body) != 8 * variables * points:
-        raise MeasurementError(f"{path}: {len(body)} bytes of values, expected {8 * variables * points}")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, variables)
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError(f"{path}: a value is not finite")
-    return fields.get("Plotname", ""), {name: values[:, n] for n, name in enumerate(names)}
-
-
 def block_noise(path, blocks=BLOCKS):
     """(frequency, total, {block: density squared}) of the output from a .noise run's spectra."""
-    plot, vectors = read_raw(path)
-    if plot != "Noise Spectral Density Curves" or "frequency" not in vectors or "onoise_spectrum" not in vectors:
-        raise MeasurementError(f"{path}: not the spectra of a .noise run")
-    parts = {name[len("onoise_"):]: value for name, value in vectors.items()
-             if name.startswith("onoise_") and name != "onoise_spectrum"}
-    if not parts:
-        raise MeasurementError(f"{path}: no device spectra; run .noise with one point per summary")
-    # as in the integrated summary, a generator's vector is its device's name with a suffix
-    devices = [name for name in parts
-               if not any(name != other and name.startswith(other) and name[len(other)] == "_" for other in parts)]
-    total = vectors["onoise_spectrum"]
+    frequency, total, devices = read_spectra(path)
     power = dict.fromkeys([*blocks, "bench"], 0.0)
-    for device in devices:
-        power[block_of(device, blocks)] = power[block_of(device, blocks)] + parts[device] ** 2
-    summed = sum(power.values())
-    if np.any(np.abs(np.sqrt(summed) - total) > 0.02 * total):
-        raise MeasurementError(f"{path}: the device spectra do not add up to onoise_spectrum")
-    return vectors["frequency"], total, power
+    for device, density in devices.items():
+        power[block_of(device, blocks)] = power[block_of(device, blocks)] + density ** 2
+    return frequency, total, power
 
 
 def noise_spectra(frequency, blocks_by_c, spectra, blocks=BLOCKS):

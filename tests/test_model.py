@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from sikel import model
+from sikel.noise import read_raw
 from sikel.waveform import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -255,9 +256,9 @@ def test_missing_or_garbled_records_fail(tmp_path):
     with pytest.raises(MeasurementError, match="columns"):
         model.read_transfers(CASES / "model_ac_short_row.txt")
     with pytest.raises(MeasurementError, match="no binary section"):
-        model.read_raw(CASES / "model_noise_no_values.raw")
+        read_raw(CASES / "model_noise_no_values.raw")
     with pytest.raises(MeasurementError, match="no such file"):
-        model.read_raw(tmp_path / "noise_strip1.raw")
+        read_raw(tmp_path / "noise_strip1.raw")
 
 
 def write_raw(path, vectors, points, plot="Noise Spectral Density Curves", cut=0):

@@ -29,6 +29,7 @@ def folder_with(tmp_path, tails, totals):
     for code in range(8):
         write_pulse(tmp_path / f"pulse_{code}_25000.txt", 0.2, tails[code])
         write_pulse(tmp_path / f"pulse_{code}_2500.txt", 0.018, tails[code])
+        write_pulse(tmp_path / f"delta_{code}_2500.txt", 0.024, tails[code])
         write_noise(tmp_path / f"noise_{code}.txt", totals[code])
     return tmp_path
 
@@ -42,6 +43,8 @@ def test_each_code_reads_its_own_noise(tmp_path):
     for code in range(8):
         assert figures[f"enc_e_code{code}"] == pytest.approx(totals[code] / 7.2e-6, rel=1e-3)
     assert figures["enc_e"] == pytest.approx(totals[3] / 7.2e-6, rel=1e-3)
+    # the delta of 1 ns gives 24 mV at the chosen code
+    assert figures["enc_delta_e"] == pytest.approx(totals[3] / 9.6e-6, rel=1e-3)
     assert len({round(figures[f"enc_e_code{code}"]) for code in range(8)}) == 8
 
 

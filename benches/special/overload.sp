@@ -15,7 +15,8 @@ let in_lowest = -1e30
 let outp_highest = -1e30
 let outn_lowest = -1e30
 meas tran baseline avg output from=50n to=99n
-meas tran top max output from=100n to=4u
+* the pulse's own maximum, within 1 us of its start: the recovery can swing higher later (slow_cold)
+meas tran top max output from=100n to=1.1u
 meas tran outp_highest max v(outp) from=100n to=4u
 meas tran outn_lowest min v(outn) from=100n to=4u
 meas tran in_lowest min v(xdut.in) from=100n to=4u
