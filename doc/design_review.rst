@@ -244,3 +244,180 @@ the benches and the circuit; figures are those of the last sign-off run, listed 
      - serious
      - The fold sinks form a mirror on the cascode branch, so they follow the pair at every corner.
      - ``preamp_stability`` and ``enc`` rows at every corner.
+
+Review of the built channel
+---------------------------
+
+The release with the drawn preamp and shaper was read as netlists and records, its figures were rerun,
+held-back decks were run against it, and CI was run from a clean clone in a folder whose path has
+capital letters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ngspice lowercases a ``.model`` line, so the d_cosim path named no file in a checkout with
+       capitals: READY never rose, and the slow_cold channel run hung until signoff's time-out.
+     - serious
+     - The command benches link the sequencer's image into the run folder under a lowercase name and
+       give that name. A missing image fails before ngspice starts, and a run whose output reports
+       mismatched co-simulator counts is stopped at that line and fails, because d_cosim can hang after
+       it.
+     - ``tests/test_cosim.py`` runs the sequencer from a folder with capitals, and plants a missing
+       image and an image without the sequencer; the clean-clone CI run is made in a folder with
+       capitals.
+   * - V2
+     - The postamp's gain is 3.7 where the specification asks for a gain near 8.
+     - serious
+     - The postamp at a gain near 8.6, with the shaper's swing halved (gm3 and Cf up together), so the
+       channel's gain stays near 7 to 8 mV per 1000 electrons. ENC rose by 9 to 11 % rather than the
+       4 % expected, and the enc row still holds.
+     - The project's ``postamp_gain`` row (7 to 9), with the ``enc``, ``linearity`` and
+       ``output_baseline`` rows; ``make mismatch`` for the baseline's spread.
+   * - V3
+     - Under mismatch the wake baseline compared two chips: the awake point was a second ngspice run
+       with its own draw.
+     - moderate
+     - The channel bench takes both figures from one run; the final baseline is the mean of a quiet
+       window 2.9 us after the last pulse.
+     - ``wake_baseline`` row; ``tests/test_channel.py``; ``make mismatch``.
+   * - V4
+     - The noise bench named devices as the merged extraction did (x0, x592).
+     - moderate
+     - ``layout/merge.py`` gives each extracted device the schematic's name of its one twin.
+     - The noise bench's device list; ``tests/test_merge.py``.
+   * - V5
+     - Power-down current was 2.04 uA at fast_hot against the 2 uA stretch row.
+     - minor
+     - The Widlar cells open their source resistors in power-down.
+     - ``power_down_current`` row.
+   * - V6
+     - The datasheet gave ENC against strip capacitance but not the peaking time, which grows with it.
+     - minor
+     - The datasheet's plot carries the 2,500-electron peaking time at each strip capacitance.
+     - ``make datasheet``.
+   * - V7
+     - Peaking came from the 25,000-electron pulse and ENC from the 2,500-electron pulse, so a load that
+       follows the signal could flatter both.
+     - moderate
+     - The pulse bench prints the small pulse's own peaking time.
+     - The project's ``peaking_small`` row, 18 to 36 ns.
+   * - V8
+     - The overload deck took its peak on the recovery at slow_cold.
+     - minor
+     - It takes the pulse's own maximum, within 1 us of its start.
+     - ``make special``.
+
+The noise-closure plan was then reviewed once by reading and calculation. N1 to N5 are its findings, each
+fixed in the plan before any of its levers was tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A wider input pair does not lower the noise: its induced gate noise grows as Cgg^2/gm. At
+       1600 um instead of 800 um (schematic, fast_hot) the pair's own noise was unchanged and the
+       channel's ENC rose from 1216 to 1261 e through the slower loop.
+     - serious
+     - The lever was dropped and the pair stays at 800 um.
+     - The comparison of 800 and 1200 um in ``doc/design_notes.md`` (1023 and 1018 e at fast_hot);
+       the pair's share in ``doc/noise_budget.md``.
+   * - N2
+     - Scaling gm3 and Cf down again saturates gm3 at 25,000 electrons, the pulse that sets gain, tail
+       and trim.
+     - serious
+     - The lever was dropped. gm3 and Cf went up instead, with the postamp's gain (V2).
+     - The pulse bench's linearity at 50,000 electrons, in the ``linearity`` row at every corner.
+   * - N3
+     - The postamp at a gain of 8 breaks swing, offset or noise unless the shaper gives way: at 16.6 mV
+       per 1000 electrons a 50,000-electron pulse would ask 0.83 V of a 0.71 V range.
+     - serious
+     - The shaper's swing halved and the channel's gain kept near 8 mV per 1000 electrons; the trade
+       decided with figures (V2).
+     - The ``postamp_gain``, ``enc``, ``linearity`` and ``output_baseline`` rows; ``make mismatch``.
+   * - N4
+     - The follower at half its current would return a 1,000,000-electron charge too slowly (1.91 us at
+       slow_cold already) and carry a 25,000-electron pulse at 80 % of its bias.
+     - serious
+     - The lever was dropped; the follower keeps its current.
+     - ``make special``: the overload case at tt, slow_cold and fast_hot, recovery within 2 us.
+   * - N5
+     - More sink degeneration and a tail that rises with temperature take the fold sinks out of
+       saturation at fast_hot.
+     - serious
+     - The sinks lost their degeneration when MNS1 became an input device (C4); their margin over
+       Vdsat is held at 50 mV or more.
+     - The front_op bench at the operating point and the project's ``fold_sink_margin`` row; the
+       crossings.
+
+Review of the current-reuse preamp
+----------------------------------
+
+The change that closed the ENC row (MNS1 AC-coupled to IN as a second input device, with its bias and
+filter changes) alters the topology of the preamp's transconductor, so it had its own review before it
+was drawn: a separate review pass, with no part in the change, read, calculated and simulated the
+changed netlists. C1 to C7 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At slow_cold the channel did not wake: VCAS was 0.16 V instead of 0.575 V at RUN (2 pF charged by
+       1.9 uA), D rose to VDD, G1 was released at 1.10 V and the output sat at +683 mV at READY.
+     - serious
+     - Filter capacitors of 0.6 pF (the tail's 1.2 pF), the cascode bias at 5 uA, bypass switches and
+       G1's transmission gate 4 um wide.
+     - ``wake_baseline`` and ``function`` rows at slow_cold.
+   * - C2
+     - The wake step was -2.83 mV at fast_hot: the filters were released before their generator nodes
+       settled, and at tt G1 lagged D through its 0.5 um gate.
+     - serious
+     - As C1.
+     - ``wake_baseline`` row at every corner; the crossings.
+   * - C3
+     - The channel bench read 1.7997 mW at tt, and 2 of 8 mismatch samples exceeded 1.8 mW.
+     - moderate
+     - C2's fix brings the bench to 1.77 mW; the spread of the tail mirror stays.
+     - ``power`` row; ``make mismatch``, with the samples over 1.8 mW listed in ``signoff/pending``.
+   * - C4
+     - MNS2 was 19 mV into triode at fast_hot (41 mV at ff, 1.14 V, 85 C), against the earlier rule
+       of Vdsat + 50 mV for the fold sinks. With D one Vgs above VSS, RL carried 18 uA from GATE to D,
+       so the branches split 2 to 1 and IN sat 6 to 10 mV below VREF.
+     - moderate
+     - VCAS one denser Vgs above VPC (MNCB 2 um), and MP4 carries 18 uA more than MP3.
+     - The front_op bench and the project's ``fold_sink_margin`` row at the three corners (55 mV at
+       fast_hot, the least); the crossings.
+   * - C5
+     - The linearity figures missed the project's 2 % row (+9.7 % at slow_cold) without comment.
+     - moderate
+     - Listed in ``signoff/pending`` with the figures of this release.
+     - The project's ``linearity`` row.
+   * - C6
+     - Power-down current rose to 5.3 uA at fast_hot through the 160 um Widlar devices.
+     - minor
+     - Their source resistors open in power-down.
+     - ``power_down_current`` row.
+   * - C7
+     - MPT's own channel noise is about 240 e, 9.5 % of the noise power, beyond the reach of its gate
+       filter.
+     - minor
+     - None: the ENC row holds with it, and degeneration would cost headroom at slow_cold.
+     - ``enc`` row; the noise bench's device list.

@@ -30,25 +30,28 @@ marked as such. The datasheet (doc/datasheet.md) has the same figures with their
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| gain (mV per 1000 e, 25,000 e) | at least 4 | 7.69 | 7.53 | 7.75 | pulse |
-| peaking time from the start of the current (ns) | 18 to 36 | 33.6 | 34.9 | 35.5 | pulse |
-| tail 100 ns after the peak (%) | at most 8 | 0.04 | 0.27 | 0.47 | pulse |
-| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 1.9 | 15.4 | 1.4 | pulse |
-| output baseline (mV) | within 10 (project) | +2.3 | +6.5 | -0.6 | pulse |
-| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 1028 | 883 | 1155 | noise |
+| gain (mV per 1000 e, 25,000 e) | at least 4 | 7.33 | 6.31 | 8.45 | pulse |
+| peaking time from the start of the current (ns) | 18 to 36 | 31.9 | 31.5 | 33.0 | pulse |
+| peaking time of a 2,500 e pulse (ns) | 18 to 36 (project) | 32.7 | 32.3 | 33.7 | pulse |
+| tail 100 ns after the peak (%) | at most 8 | 0.28 | 1.60 | 0.62 | pulse |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 1.2 | 1.6 | 1.9 | pulse |
+| output baseline at the best trim code (mV) | within 10 (project) | -1.4 | +2.8 | -4.2 | pulse |
+| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 846 | 803 | 893 | noise |
+| postamp gain at 100 kHz in the channel | 7 to 9 (project) | 8.68 | 8.62 | 8.45 | postamp_gain |
+| fold sinks' drain voltage over saturation (mV) | at least 50 (project) | 84 | 102 | 55 | front_op |
 | missed 10,000 e pulses, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
-| output baseline over the 8 samples, sigma (mV) | | 12.2 | 12.5 | 13.9 | threshold |
+| output baseline over the 8 samples, standard deviation (mV) | | 30.6 | 31.7 | 29.3 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
-| baseline at READY against the awake operating point (mV) | at most 2 | 0.16 | 0.10 | 0.32 | channel |
-| active power (mW) | at most 1.8 at tt | 1.74 | | | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 2.04 | channel |
+| baseline at READY against its final value (mV) | at most 2 | 1.11 | 0.58 | 0.54 | channel |
+| active power (mW) | at most 1.8 at tt | 1.70 | | | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 1.43 | channel |
 | hits for four 25,000 e pulses after wake-up | 4 | 4 | 4 | 4 | channel |
-| phase margin of the preamp loop (deg) | at least 45 | 84.3 | 84.7 | 85.0 | preamp_loop |
-| phase margin of the gm2 loop (deg) | at least 45 | 85.5 | 83.8 | 88.8 | shaper_loop |
-| phase margin of the preamp loop, drawn preamp and shaper alone (deg) | at least 45 | 81.6 | 81.8 | 82.8 | preamp_loop, sikel_core |
-| phase margin of the gm2 loop, drawn preamp and shaper alone (deg) | at least 45 | 79.2 | 74.9 | 84.5 | shaper_loop, sikel_core |
-| model peak against the transistors, 25,000 e (%) | at most 5 | 1.21 | 2.02 | 0.75 | model |
+| phase margin of the preamp loop (deg) | at least 45 | 81.0 | 77.5 | 84.1 | preamp_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 82.6 | 81.8 | 84.9 | shaper_loop |
+| phase margin of the preamp loop, drawn preamp and shaper alone (deg) | at least 45 | 81.3 | 77.9 | 84.8 | preamp_loop, sikel_core |
+| phase margin of the gm2 loop, drawn preamp and shaper alone (deg) | at least 45 | 74.5 | 71.2 | 79.2 | shaper_loop, sikel_core |
+| model peak against the transistors, 25,000 e (%) | at most 5 | 2.33 | 2.27 | 2.13 | model |
 
 | sequencer figure | limit | value | bench |
 |---|---|---|---|
@@ -59,29 +62,28 @@ marked as such. The datasheet (doc/datasheet.md) has the same figures with their
 | worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.082 | sequencer_flow |
 | routing violations | 0 | 0 | sequencer_flow |
 
-The ENC row is missed at tt and fast_hot, and the project's linearity row at slow_cold. Both are
-listed in `signoff/pending` with their attempts, and doc/design_notes.md explains them. In short, the
-first-cut discriminator loaded the postamp with a capacitance that followed its state, which made the
-small-signal response 3 ns slower than the 25,000-electron pulse that the peaking row measures, and
-flattered both figures (earlier releases reported 883 and 987 e). With a constant-load discriminator the
-same noise filter would peak after 36 ns, so the front end now misses ENC by 15.5 % at fast_hot, and only
-a quieter preamp can close it. Every other binding row of the specification is met at the three corners.
+Every binding row of the specification is met at the three corners, and so are the project's own rows.
+The ENC row closes because the preamp reuses its current: the gate of the fold sink MNS1 is AC-coupled
+to IN, so above about 10 kHz MNS1 is an NMOS input device beside the PMOS pair, and the same current
+gives more transconductance (doc/design_notes.md). The postamp runs at a gain of 8.6 with the shaper's
+swing halved; that costs 9 to 11 % of ENC and more than doubles the spread of the output offset, which now sits at
+about 30 mV rms over mismatch samples. doc/noise_budget.md splits the noise by device and by band.
+The stretch ENC of 700 e at tt is missed (846 e). What stays open (a few crossings of the ranges and the
+output baseline under mismatch) is in `signoff/pending`.
+
 The planted faults (C1 at a unit cell, Cf drawn at twice its area, READY one clock early, and dummy
 gates of the input pair in the layout) are each caught, by the tail, peaking, sequencer and LVS checks.
 
-The drawn preamp (177 x 165 um) and shaper (156 x 122 um) pass the kit's DRC and match their schematics
+The drawn preamp (231 x 215 um) and shaper (156 x 125 um) pass the kit's DRC and match their schematics
 (`signoff run signoff/sikel_core.toml`, SIGNOFF PASS), and the planted layout fault is caught by LVS.
 That configuration also holds each drawn block's loop to its phase margin on the two drawn blocks alone,
 with their bias and the postamp's input from the bench (benches/block_loop.inc); the same loops in the
-whole chain are the rows above. Crossings, mismatch and special cases are in doc/crossings.md, doc/mismatch.md and
-doc/special_cases.md.
+whole chain are the rows above. Crossings, mismatch and special cases are in doc/crossings.md,
+doc/mismatch.md and doc/special_cases.md.
 
-Not in this release: sixteen channels tiled with a shared bias and their crosstalk, which the
-specification leaves to later work.
-
-A whole `.ci/run` in a fresh clone with an empty HOME took 879 s for `make test` on 8 cores, with both
-configurations (the channel and the drawn core) and their planted faults; it ended SIGNOFF PASS for the
-drawn core and SIGNOFF OPEN for the channel, with every failing item listed in `signoff/pending`.
+Not in this release: the protection, postamp, discriminator and bias are not drawn yet, and there is no
+macro cell with pins and an abstract. Sixteen channels tiled with a shared bias and their crosstalk are
+left to later work by the specification.
 
 ## Ports
 
@@ -127,6 +129,7 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 | `make layout`, `make extract` | draw the preamp and shaper, and extract them for the benches |
 | `make special`, `make crossings`, `make mismatch` | runs outside CI, recorded in doc/ |
 | `make model-records` | the model's long records, in doc/model_records.md |
+| `make noise-budget` | doc/noise_budget.md: ENC by device, block and band, the capacitance at IN and the input devices' noise density |
 | `make datasheet` | the datasheet's plots |
 | `make channel` | builds the netlists and runs the pulse, noise and channel benches at tt, printing gain, peaking, ENC and hits |
 | `make test` | the test command: builds everything, runs pytest and `signoff run` on each configuration in signoff/ (the channel and the drawn core), and prints the open items |

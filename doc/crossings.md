@@ -2,26 +2,26 @@
 
 Every bench except the sampled threshold bench was run once at each crossing of the ranges by
 `make crossings` (runs/crossings.toml), on the drawn core (preamp and shaper extracted, the other blocks
-schematic) with the constant-load discriminator, the cap_cmim postamp loads and the preamp's four-finger
-tail mirror. The figures below come from that run.
+schematic) with the current-reuse preamp and the postamp at a gain near 8.6. The figures below come from
+that run. Peaking is given for the 25,000-electron pulse and, in brackets, for the 2,500-electron pulse;
+the sink margin is the least of MNS1 and MNS2 over PSP's saturation voltage (front_op bench).
 
-| crossing | process, supply, temperature, passives | preamp PM (deg) | gm2 loop PM (deg) | gain (mV/ke) | peaking (ns) | best code | tail (%) | linearity (%) | ENC (e) | READY (us) | baseline step (mV) | hits |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow and cold | ss, 1.14 V, -20 C, wcs | 84.7 | 83.8 | 7.53 | 34.9 | 1 | 0.27 | 15.4 | 883 | 1.837 | 0.10 | 4 |
-| fast and hot at low supply | ff, 1.14 V, 85 C, bcs | 85.8 | 88.8 | 7.69 | 37.2 | 6 | 0.46 | 1.6 | 1126 | 1.837 | 0.33 | 4 |
-| slow and cold, fast passives | ss, 1.14 V, -20 C, bcs | 83.5 | 82.1 | 6.31 | 27.9 | 4 | 0.07 | 2.1 | 1204 | 1.837 | 0.00 | 4 |
-| fast and hot, slow passives | ff, 1.26 V, 85 C, wcs | 85.4 | 97.2 | 8.95 | 42.8 | 2 | 1.77 | 3.0 | 817 | 1.837 | 1.20 | 4 |
+| crossing | process, supply, temperature, passives | preamp PM (deg) | gm2 loop PM (deg) | gain (mV/ke) | peaking (ns) | best code | tail (%) | linearity (%) | baseline (mV) | ENC (e) | sink margin (mV) | READY (us) | baseline step (mV) | hits |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow and cold | ss, 1.14 V, -20 C, wcs | 77.5 | 81.8 | 6.31 | 31.5 (32.3) | 2 | 1.60 | 1.6 | +2.8 | 803 | 102 | 1.837 | 0.58 | 4 |
+| fast and hot at low supply | ff, 1.14 V, 85 C, bcs | 85.3 | 85.4 | 8.30 | 34.6 (35.3) | 6 | 0.51 | 6.0 | -10.4 | 873 | 31 | 1.837 | 0.55 | 4 |
+| slow and cold, fast passives | ss, 1.14 V, -20 C, bcs | 79.5 | 80.3 | 6.22 | 26.8 (27.5) | 4 | 0.00 | 1.7 | -0.4 | 968 | 72 | 1.837 | 1.06 | 4 |
+| fast and hot, slow passives | ff, 1.26 V, 85 C, wcs | 82.4 | 90.2 | 8.59 | 39.0 (40.1) | 2 | 0.46 | 4.0 | -7.1 | 717 | 72 | 1.837 | 0.52 | 4 |
 
-Both loops keep more than 82 degrees everywhere, every crossing finds its best trim code inside 1 to 6,
-and the whole channel wakes and gives its four hits at each. The misses follow the time constants. The
-postamp's output pole is now an rppd load on a cap_cmim, so it moves with the passives as the shaper
-does. Fast and hot with wcs passives pairs the slow gm of the hot corner with 10 % more capacitance and
-peaks at 42.8 ns, as the architecture expects (about 42 ns on paper); only a time reference could follow
-it. Fast and hot at 1.14 V peaks at 37.2 ns, 1.7 ns after the 1.26 V corner, because the lower supply
-slows the preamp's loop. Slow and cold with bcs passives is the fast extreme, at 27.9 ns, and pays for it
-with 1204 e. The linearity misses (15.4 % at slow and cold, 2.1 and 3.0 % at the passive crossings) come
-from the shaper's expansion (doc/design_notes.md).
+Both loops keep more than 77 degrees everywhere, every crossing finds its best trim code inside 2 to 6,
+and the whole channel wakes and gives its four hits at each. ENC stays under 1000 e at every crossing;
+the fast extreme, slow and cold with bcs passives, peaks at 26.8 ns and pays with 968 e.
 
-None of these misses is mended here. They are listed in signoff/pending with the ENC and linearity rows,
-because each needs the same change: a quieter preamp that can afford a slower filter, or a shaper whose
-time constants follow a reference.
+Four figures miss. Fast and hot with wcs passives pairs the slow gm of the hot corner with 10 % more
+capacitance and peaks at 39.0 ns (40.1 ns for 2,500 electrons), past the 36 ns row, as the architecture
+expects from the capacitor spread; only a time reference could follow it. At fast and hot with 1.14 V
+the postamp compresses a 50,000-electron pulse by 6.0 % (4.0 % at the wcs crossing), because its
+8.6-fold gain leaves less room at the lower supply, and the output baseline sits at -10.4 mV, just past
+the project's 10 mV. At that crossing MNS2 is 31 mV above its saturation voltage, against the 50 mV of
+the project's fold_sink_margin row (55 mV at fast_hot with 1.26 V); it is still saturated, and the
+crossing's ENC and loop are unharmed. None of these is mended in this release, and each stands in signoff/pending.

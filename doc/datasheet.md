@@ -8,10 +8,17 @@ compares that output with a threshold pin and gives the hit bit. A wake-up seque
 out of power-down and raises READY when the baseline has settled. The signal chain uses sg13_lv devices
 only; the input clamps are sg13_hv.
 
+The preamp's transconductor reuses its current. Its PMOS input pair folds into two NMOS sinks, and the
+gate of the sink on the signal side (MNS1) is AC-coupled to IN through a 3.5 pF cap_cmim and takes its
+DC level from the fold through 5 Mohm. Above about 10 kHz MNS1 is a second input device, so the
+transconductance at the fold is gm_p/2 + gm_n for the pair's current; below it MNS1 is the usual mirror
+and the DC loop is unchanged. The pair's tail rises with temperature (a Widlar cell), which balances
+the corners' noise.
+
 ```
  strip     +-----------+   +---------+   +----------+   +---------+   +---------------+
  PAD ----->| protection|-->| preamp  |-->|  shaper  |-->| postamp |-->| discriminator |--> HIT
-           | rppd, hv  |IN | current |VG | gm2 gm3  |   | gain 3.7|   | followers,    |
+           | rppd, hv  |IN | current |VG | gm2 gm3  |   | gain 8.6|   | followers,    |
            | clamps    |   | follower|   | gm4 Cf C1|   | cmim    |   | 3 stages, NAND|
            +-----------+   +----^----+   | Rtc trim |   +----+----+   +-------^-------+
                                 |        +----^-----+        +--> OUTP/OUTN   | VTH, VTHREF
@@ -24,7 +31,7 @@ only; the input clamps are sg13_hv.
 | port | direction | level | function |
 |---|---|---|---|
 | PAD | analog input | VREF, about 0.4 V | strip; sinks up to 10 nA of leakage either way |
-| OUTP, OUTN | analog output | about 0.85 V common mode | shaped pulse, positive for electrons; 250 fF load each |
+| OUTP, OUTN | analog output | about 0.85 V common mode | shaped pulse, positive for electrons; 250 fF load each (see below) |
 | HIT | digital output | CMOS | high while the pulse is above threshold and HIT_EN is high |
 | VTH | analog input | 0.3 to 0.9 V | threshold, referred to VTHREF |
 | VTHREF | analog output | about 0.6 V | reference for the chip's threshold DAC |
@@ -43,7 +50,21 @@ only; the input clamps are sg13_hv.
 | temperature | -20 to 85 C |
 | strip capacitance | 5 pF (characterised from 0 to 20 pF) |
 | strip leakage | up to 10 nA either way |
+| load on OUTP and OUTN | 250 fF each, to ground |
 | clock | 40 MHz |
+
+The postamp's output pole is set mostly by the load on OUTP and OUTN, so the characteristics below hold
+for loads near 250 fF. With the best trim code and the 2,500-electron pulse (datasheet bench, `make
+datasheet`):
+
+| load on each output | ENC tt / slow_cold / fast_hot (e) | peaking tt / slow_cold / fast_hot (ns) |
+|---|---|---|
+| 100 fF | 961 / 918 / 1004 | 29.5 / 29.2 / 30.4 |
+| 250 fF | 846 / 803 / 893 | 32.7 / 32.3 / 33.7 |
+| 500 fF | 743 / 703 / 790 | 36.4 / 36.0 / 37.6 |
+
+A load of 100 fF misses the 1000 e limit at fast_hot, and one of 500 fF misses the 36 ns limit at
+fast_hot; the chip must load the outputs with about 250 fF, or buffer them.
 
 ## Electrical characteristics
 
@@ -54,33 +75,44 @@ in the last column. The model's agreement is in its own section.
 
 | characteristic | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| charge gain, 25,000 e (mV per 1000 e) | at least 4 | 7.69 | 7.53 | 7.75 | pulse |
-| gain of a 2,500 e pulse (mV per 1000 e) | | 7.54 | 7.13 | 7.64 | noise |
-| peaking time from the start of the current (ns) | 18 to 36 | 33.6 | 34.9 | 35.5 | pulse |
-| best trim code | | 3 | 1 | 6 | pulse |
-| tail 100 ns after the peak, best code (%) | at most 8 | 0.04 | 0.27 | 0.47 | pulse |
-| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 | 1.9 | 15.4 | 1.4 | pulse |
-| output baseline (mV) | within 10 | +2.3 | +6.5 | -0.6 | pulse |
-| output noise, rms (mV) | | 7.75 | 6.29 | 8.83 | noise |
-| ENC at 5 pF (e rms) | at most 1000 | 1028 | 883 | 1155 | noise |
+| charge gain, 25,000 e (mV per 1000 e) | at least 4 | 7.33 | 6.31 | 8.45 | pulse |
+| gain of a 2,500 e pulse (mV per 1000 e) | | 7.24 | 6.21 | 8.38 | noise |
+| peaking time from the start of the current (ns) | 18 to 36 | 31.9 | 31.5 | 33.0 | pulse |
+| peaking time of a 2,500 e pulse (ns) | 18 to 36 | 32.7 | 32.3 | 33.7 | pulse |
+| best trim code | | 3 | 2 | 6 | pulse |
+| tail 100 ns after the peak, best code (%) | at most 8 | 0.28 | 1.60 | 0.62 | pulse |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 | 1.2 | 1.6 | 1.9 | pulse |
+| output baseline, best code (mV) | within 10 | -1.4 | +2.8 | -4.2 | pulse |
+| postamp gain at 100 kHz | 7 to 9 | 8.68 | 8.62 | 8.45 | postamp_gain |
+| output noise, rms (mV) | | 6.12 | 4.99 | 7.48 | noise |
+| ENC at 5 pF (e rms) | at most 1000 | 846 | 803 | 893 | noise |
+| ENC at 5 pF against a 2,500 e delta of 1 ns (e rms) | | 665 | 620 | 724 | noise |
 | missed 10,000 e pulses, threshold at 5,000 e, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of noisy baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
+| output baseline over the 8 samples, standard deviation (mV) | | 30.6 | 31.7 | 29.3 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
-| baseline at READY against its final value (mV) | at most 2 | 0.16 | 0.10 | 0.32 | channel |
-| active power (mW) | at most 1.8 at tt | 1.74 | 1.40 | 2.06 | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.10 | 0.005 | 2.04 | channel |
-| phase margin of the preamp loop (deg) | at least 45 | 84.3 | 84.7 | 85.0 | preamp_loop |
-| phase margin of the gm2 loop (deg) | at least 45 | 85.5 | 83.8 | 88.8 | shaper_loop |
-| phase margin of the preamp loop, drawn blocks alone (deg) | at least 45 | 81.6 | 81.8 | 82.8 | preamp_loop, sikel_core |
-| phase margin of the gm2 loop, drawn blocks alone (deg) | at least 45 | 79.2 | 74.9 | 84.5 | shaper_loop, sikel_core |
+| baseline at READY against its final value (mV) | at most 2 | 1.11 | 0.58 | 0.54 | channel |
+| active power (mW) | at most 1.8 at tt | 1.70 | 1.17 | 2.49 | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.08 | 0.005 | 1.43 | channel |
+| fold sinks' drain voltage over saturation (mV) | at least 50 | 84 | 102 | 55 | front_op |
+| phase margin of the preamp loop (deg) | at least 45 | 81.0 | 77.5 | 84.1 | preamp_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 82.6 | 81.8 | 84.9 | shaper_loop |
+| phase margin of the preamp loop, drawn blocks alone (deg) | at least 45 | 81.3 | 77.9 | 84.8 | preamp_loop, sikel_core |
+| phase margin of the gm2 loop, drawn blocks alone (deg) | at least 45 | 74.5 | 71.2 | 79.2 | shaper_loop, sikel_core |
 
-The limits are the specification's, except the linearity and the output baseline, which are the
-project's own. Every figure comes from `signoff run` in the clean-clone CI run of this release: the
-phase margins of the drawn blocks alone from signoff/sikel_core.toml, the rest from
-signoff/sikel_strip.toml, where the power at slow_cold and fast_hot and the power-down current at tt and
-slow_cold are printed by the channel bench without a row. The ENC row
-is missed at tt and fast_hot and the linearity at slow_cold; both are explained in the design notes and
-listed as open.
+The limits are the specification's, except the small pulse's peaking time, the linearity, the output
+baseline, the postamp's gain and the fold sinks' margin, which are the project's own. Every figure comes
+from `signoff run` in the clean-clone CI run of this release: the phase margins of the drawn blocks alone
+from signoff/sikel_core.toml, the rest from signoff/sikel_strip.toml, where the power at slow_cold and
+fast_hot, the power-down current at tt and slow_cold and the delta ENC are printed by their benches
+without a row. Every row is met. The active power follows the preamp's tail, which rises with
+temperature, and the supply, so the hot corner draws 2.49 mW; the specification holds the power at tt
+only.
+
+The output baseline depends on the trim code, because the shaper's offset follows the Rtc return: at
+fast_hot it runs from -44 mV at code 0 to -2 mV at code 7 (-4.2 mV at the best code, 6). Over mismatch
+it spreads by about 30 mV rms (33 mV over 30 samples at tt, doc/mismatch.md), so the chip's threshold
+DAC must cover about plus and minus 100 mV of offset beside the threshold.
 
 ## Pulse shape and linearity
 
@@ -88,9 +120,9 @@ listed as open.
 
 ![pulses of 2,500 to 50,000 electrons at tt](datasheet_pulse_charges.png)
 
-The gain per 1000 electrons rises with the charge. The postamp compresses softly at large pulses and
-takes back part of it, so at tt and fast_hot the gain stays within 2 % from 2,500 to 50,000 electrons.
-At slow_cold the shaper's own expansion reaches 15.4 % at 50,000 electrons (doc/design_notes.md).
+The gain per 1000 electrons rises by 0.8 to 1.6 % from 2,500 to 25,000 electrons, because the follower
+speeds up with its current. At 50,000 electrons the postamp's soft compression takes it back down, most
+at fast_hot (-1.9 %), so the gain stays within 2 % from 2,500 to 50,000 electrons at every corner.
 
 ## Noise
 
@@ -99,10 +131,14 @@ At slow_cold the shaper's own expansion reaches 15.4 % at 50,000 electrons (doc/
 ![ENC against strip capacitance](datasheet_enc_cstrip.png)
 
 ENC is the rms of V(OUTP) - V(OUTN) from .noise over 1 kHz to 1 GHz, divided by the gain of a
-2,500-electron pulse. The preamp contributes about 89 % of the noise power, the shaper 8 to 10 %, the
-protection resistor 2 % and the postamp and discriminator well under 1 %. The noise of the clocked
-sequencer is not included, because it is quiet once READY is high. The figure with strip capacitance
-shows transistor points at tt and the model's curve.
+2,500-electron pulse. The preamp contributes 63 to 65 % of the noise power (MNS1 alone 16 to 21 %, the
+pair 12 to 16 %, the tail 6 to 9 %), the shaper 28 to 32 % (mostly gm3's pair and its loads), the
+protection resistor 3 to 4 % and the postamp and discriminator under 2 %. doc/noise_budget.md
+(`make noise-budget`) gives the split by device and by band, the 1.56 pF at IN besides the strip and the
+input devices' noise density. The noise of the clocked sequencer is not included, because it is quiet
+once READY is high. The figure with strip capacitance shows transistor points at tt, with the small
+pulse's peaking time, and the model's curve. The peaking time grows from 28.8 ns at 0 pF to 40.8 ns at
+20 pF through the input pole, so at tt the 36 ns limit holds up to just under 10 pF.
 
 ![hit probability against threshold at tt](datasheet_threshold_scan.png)
 
@@ -124,9 +160,10 @@ releases the shaper, and HIT_EN and READY come 48 clocks after RUN.
 | RUN | 26 | 0.64 us |
 | HIT_EN, READY | 74 | 1.84 us |
 
-PD high clears every output at once, and a PD pulse of any length restarts the sequence from the
-beginning. After a power-down of 1 us the baseline at READY lies within 0.32 mV of its final value at
-every corner, and after a power-down of only 0.3 us it lies 0.18 mV off at tt (special case). The
+When RUN releases the shaper and the preamp's filters, the output swings by up to 0.7 V for about
+0.1 us (the plot above, near 1.7 us) and settles well before READY; HIT is held low until then. PD high
+clears every output at once, and a PD pulse of any length restarts the sequence from the beginning. After a power-down of 1 us the baseline at READY lies within 1.11 mV of its final value at
+every corner, and after a power-down of only 0.3 us it lies 1.02 mV off the awake point at tt (special case). The
 sequencer's own testbench (11,328 checked cycles, no failures, no unknown output after reset) and its routed layout on the kit's standard cells (no DRC
 violation, setup slack 4.10 ns and hold slack 0.082 ns at the slow and fast corners with a 5 % derate)
 are in the sign-off run.
@@ -141,27 +178,30 @@ transistors at the same corner and code (the CI run of this release).
 
 | model against transistors | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| peak error, 25,000 e (%) | at most 5 | 1.21 | 2.02 | 0.75 |
-| peaking time, model / transistors (ns) | | 33.9 / 33.6 | 35.8 / 34.9 | 36.1 / 35.5 |
-| ENC at 5 pF, model / transistors (e) | | 1043 / 1028 | 890 / 883 | 1181 / 1155 |
+| peak error, 25,000 e (%) | at most 5 | 2.33 | 2.27 | 2.13 |
+| peaking time, model / transistors (ns) | | 32.2 / 31.9 | 31.7 / 31.5 | 33.5 / 33.0 |
+| ENC at 5 pF, model / transistors (e) | | 864 / 846 | 818 / 803 | 914 / 893 |
 
 The model's long records (linearity to 100,000 electrons, ENC against strip capacitance, pile-up at 1
 and 2 MHz, threshold scans at each corner) are in doc/model_records.md.
 
 ## Crossings, mismatch and special cases
 
-At the crossings of the ranges (doc/crossings.md) both loops keep more than 82 degrees of phase margin
-and the channel wakes and hits everywhere. The peaking time reaches 37.2 ns at ff, 1.14 V and 85 C and
-42.8 ns at ff, 85 C with wcs passives, and ENC reaches 1204 e at ss, -20 C with bcs passives. Over 30
-mismatch samples at tt (doc/mismatch.md) every row of the specification holds, the output baseline
-spreads by 14 mV rms and the active power by 3 % (3 samples above 1.8 mW). The special cases
-(doc/special_cases.md) behave as expected.
+At the crossings of the ranges (doc/crossings.md) both loops keep more than 77 degrees of phase margin,
+ENC stays under 1000 e (968 e at ss, -20 C with bcs passives) and the channel wakes and hits everywhere.
+The peaking time reaches 39.0 ns at ff, 85 C with wcs passives, past the 36 ns limit, because the
+capacitors' spread moves every time constant. At ff, 1.14 V, 85 C the postamp compresses a
+50,000-electron pulse by 6 % and the output baseline reaches -10.4 mV. Over 30 mismatch samples at tt
+(doc/mismatch.md) every row of the specification holds, the output baseline spreads by 33 mV rms and
+the active power by 2.6 % (1.61 to 1.79 mW). The special cases (doc/special_cases.md) behave as
+expected, and a 1,000,000-electron pulse recovers within 2 mV in 1.2, 1.2 and 1.7 us at tt, slow_cold
+and fast_hot.
 
 ## Drawn core
 
 ![drawn preamp](layout_preamp.png) ![drawn shaper](layout_shaper.png)
 
-The preamp (177 x 165 um) and the shaper (156 x 122 um) are drawn by layout/core.py from the kit's PCells
+The preamp (231 x 215 um) and the shaper (156 x 125 um) are drawn by layout/core.py from the kit's PCells
 with a common-centroid input pair and matched fold, mirror and transconductor pairs. Both pass the kit's
 DRC and match their schematics.
 

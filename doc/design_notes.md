@@ -205,6 +205,14 @@ by -0.05, and by -0.01 in the latest run). Against the mean of the record's last
 0.29 mV (0.31 mV) in every sample (doc/mismatch.md). The locked row is
 judged without samples, so its figure stands; under mismatch the step must be read from the record.
 
+The channel bench now takes both figures from one run: the four pulses come 0.5 us apart right after
+READY, and the final baseline is the mean of the record from 7.4 to 8.0 us, 2.9 us after the last pulse.
+Against the awake operating point of the same netlist (schematic, no mismatch) that mean lies 0.09,
+0.03 and 0.46 mV away at tt, slow_cold and fast_hot. The last is not a pulse's residual: G1, released
+from D when RUN rises, still settles through RBG and CC (17 us), and IN and the overload catcher's
+current follow it. The step against the operating point would be 0.37 mV at fast_hot where the bench
+reads 0.83 mV.
+
 ## The short power-down deck read the baseline on a pulse
 
 The special case of a 0.3 us PD pulse printed a baseline 4.35 mV off at READY, against 0.19 mV after a
@@ -264,3 +272,133 @@ with the print step at 0.05 or 0.2 ns; only the unlimited original failed. The s
 holds its step to 50 ps. On that sample the three variants that ran agree on the baseline (-19.985 mV)
 and on the first pulse's peak within 0.005 mV (scratch runs of the CI deck). This is a fragility of
 ngspice's step control on one sample, not a change in the circuit.
+
+## The front end reached its noise floor at fast_hot
+
+With the constant-load discriminator the ENC row was missed at tt and fast_hot, and the input pair alone
+gave 890 e at fast_hot. We tried the plan's levers once more on the schematic, each time with the
+peaking time brought back to the same value (ENC in e at fast_hot, code 6):
+
+| attempt | change | ENC |
+|---|---|---|
+| 1 | a tail that rises with temperature (a Widlar cell on rhigh and rppd, 1.52 mA at fast_hot against 1.18 mA) | 1143 at 33.1 ns |
+| 2 | 1, with VREF rising with temperature and the cascode gates hung from TAIL, so MP1 and MPC1 leave triode at fast_hot | 1118 at 32.5 ns |
+| 3 | 2, with degenerated branch sources, wider fold sinks and a follower bias that no longer runs faster than T | 1107 at 33.0 ns |
+| 4 | 3, with the shaper slowed to 35 ns | 1023 at 34.9 ns |
+
+Every step helped, but the last one shows the limit: at the longest peaking time the row allows, the
+pair still carries 62 % of the noise power and the fold sinks 10 %, because a differential pair adds
+two devices' noise for one device's signal, and the sinks must carry the pair's current with less than
+0.25 V of degeneration at fast_hot. The pair is at its optimum (800 and 1200 um give 1023 and 1018 e,
+and a longer channel is worse), and gm3's loads were already at the limit that slow_cold's headroom
+allows (a scratch study of wider degeneration, longer mirrors and body ties found at most 10 e).
+
+## The fold sinks became a second input device
+
+The fix reuses the sinks' current. MNS1's gate (G1) is AC-coupled to IN by a 3.5 pF cap_cmim and takes
+its DC from D through 5 Mohm of rhigh, so above about 10 kHz MNS1 is a common-source NMOS input beside
+the pair, with its source on VSS and no degeneration, and the transconductance at F1 becomes
+gm_p/2 + gm_n for the same current. Below 10 kHz it is the old mirror, so the DC loop is unchanged.
+On the schematic the ENC fell from 1023 to 764 e at fast_hot at the same peaking time.
+
+The change removed the cancellation that the mirror had given to common-mode noise: the first attempt
+gave 944 e, with the tail (MPT, 214 e), its gate filter (RFP, 241 e) and the cascode bias (MPCB, 289 e)
+now among the largest devices. The tail's gate filter got a larger capacitor, the branch sources their
+own degenerated bias behind 1 Mohm, and both cascode gates RC filters, each bypassed while RUN is low.
+G1 is tied to D while RUN is low, so every run starts with MNS1 at the mirror's current.
+
+## The new bias filters did not settle before RUN at slow_cold
+
+The first wake-up of the new preamp at slow_cold left the output at +686 mV from RUN to 3.3 us and
+66 mV off at the end of the record (channel bench, drawn core). The cascode bias charged 2 pF through
+1.6 uA and the branch sources' filter through a 1 um switch with 0.58 V of gate drive, so VCAS was at
+0.14 V instead of 0.58 V when RUN rose. The fold was off, D had risen to VDD, G1 had followed it, and
+after RUN G1 could only return through 5 Mohm and 3.5 pF. The filter capacitors are now 0.6 pF (the
+tail's 1.2 pF), the cascode bias runs at 5 uA, and the bypass switches and G1's transmission gate are
+4 um wide. The baseline at READY is then within 0.52, 0.11 and 0.83 mV at tt, slow_cold and fast_hot, and
+ENC rises by 1.5 % at fast_hot (scratch runs of the schematic).
+
+## The Widlar cells leaked in power-down at fast_hot
+
+In power-down the two 160 um Widlar devices of the preamp (MNP, MNL) kept VDD across them with their
+gates at VSS and drew 1.8 uA each at fast_hot, so the channel drew 5.3 uA. Each Widlar's source
+resistor now returns to VSS through a 10 um switch that opens in power-down, as does the one in the
+bias block, and the channel draws 1.4 uA at fast_hot (operating point of the schematic).
+
+## gm3 left saturation on large pulses at slow_cold
+
+With an ideal current source in place of the preamp the shaper peaked at 28.7 ns for 25,000 electrons
+at slow_cold against 26.2 ns for 2,500, while tt and fast_hot agreed within 0.3 ns. R3A and R3B, rhigh
+at wcs and -20 C, dropped enough that M3A and P3B left saturation during the pulse. At 150 um instead of
+180 um both agree within 0.5 ns, the slow_cold corner no longer sets the peaking row, and the gain's
+expansion at 50,000 electrons fell from 15.4 to 4.1 % (pulse bench, drawn core). gm3's load noise rises
+by about a fifth, 0.4 % of the ENC.
+
+## The channel failed in folders whose path has capital letters
+
+ngspice lowercases the text of a .model line, so the channel netlist's absolute path to the sequencer's
+image named a file that did not exist when the checkout's path had capital letters, and d_cosim ran with
+no logic. The command benches now link the image into the run folder under its own lowercase name and
+give the netlist that name, and a run whose log reports a missing image or mismatched co-simulator
+counts fails. tests/test_cosim.py runs the sequencer from a folder with capitals.
+
+That test's planted case, an image that is not the sequencer's, then hung pytest for 20 minutes: after
+the mismatched counts, d_cosim hangs in the transient in two runs of five (ngspice 45, five runs of the same
+deck). A missing image now fails before ngspice starts, and the benches read ngspice's output as it
+comes and stop the run at the mismatch line.
+
+## The overload deck read its peak on the recovery
+
+At slow_cold the 1,000,000-electron deck found its maximum at 1.42 us, on the recovery's overshoot, and
+measured the recovery from there. It now takes the pulse's own maximum, within 1 us of its start.
+
+## The noise bench named extracted devices by number
+
+The merged extraction named devices x0, x592 and so on, so the noise budget of the drawn core could not
+be read against the schematic. layout/merge.py now gives each extracted device the schematic's name of
+the one device with its model and nets (a capacitor also by its plates), and keeps the extracted name
+where no single twin exists (the pair's dummy fingers).
+
+## The postamp back at a gain near 8
+
+The postamp ran at a gain of 3.7 where the specification asks for one near 8. A gain of 8 on the old
+shaper would ask 0.83 V of the output's 0.71 V range at 50,000 electrons, so the shaper's swing was
+halved instead: gm3's pair, its tail and its PMOS loads about twice as wide (M3A and M3B 0.42/2 um, two
+fingers), R3A and R3B shortened from 180 to 71.4 um, and Cf from 4.1 to 6.25 um square. The postamp got a
+wider, shorter pair (M1 and M2 28/0.5 um) on rhigh degeneration and 25 kohm rppd loads, for 8.68, 8.62
+and 8.45 at tt, slow_cold and fast_hot (postamp_gain row, extracted core). Its output capacitors went from
+14.5 to 3 um square, because at the doubled load resistance the 250 fF on each output pin already sets
+the 5 ns pole; the discriminator's state still moves that pole by under 1 %.
+
+The trade, from sign-off runs of the extracted core at tt, slow_cold and fast_hot, before and after:
+
+| figure | postamp at 4.2 | postamp at 8.6 |
+|---|---|---|
+| ENC (e) | 774, 726, 819 | 846, 803, 893 |
+| gain (mV per 1000 e) | 7.72, 7.42, 7.86 | 7.33, 6.31, 8.45 |
+| linearity (%) | 1.2, 4.1, 1.2 | 1.2, 1.6, 1.9 |
+| peaking, 25,000 e (ns) | 32.6, 32.3, 33.8 | 31.9, 31.5, 33.0 |
+
+ENC rose by 9 to 11 %, more than the 4 % that the plan expected, because the shaper's own noise is no
+longer small against its halved signal: it now carries 28 to 32 % of the noise power. The enc row still holds with 107 e to spare at fast_hot, so the gain of
+8.6 is kept, and the linearity row is met at every corner.
+
+## The postamp's output pole rests on the pin load
+
+With 25 kohm loads the postamp's 5 ns output pole needs about 200 fF on each output, and the 250 fF
+load that the benches put on OUTP and OUTN already gives it. The cap_cmim on each output is therefore
+only 3 um square, against the architecture's rule of five times the discriminator's input (about
+180 fF). The discriminator's state still moves the pole by under 1 %, but the shape and the noise now
+follow the load that the chip puts on the outputs. From the datasheet bench (2,500-electron pulse at
+the best trim code, drawn core):
+
+| load on each output | ENC tt / slow_cold / fast_hot (e) | peaking tt / slow_cold / fast_hot (ns) |
+|---|---|---|
+| 100 fF | 961 / 918 / 1004 | 29.5 / 29.2 / 30.4 |
+| 250 fF | 846 / 803 / 893 | 32.7 / 32.3 / 33.7 |
+| 500 fF | 743 / 703 / 790 | 36.4 / 36.0 / 37.6 |
+
+So the specification's rows hold for loads near 250 fF and not for 100 or 500 fF. Restoring the rule
+would take postamp loads of about 8 kohm and about three times the postamp's 62 uA tail for the same
+gain, some 0.15 mW more than the 0.10 mW left under the 1.8 mW row at tt. It stays open in signoff/pending, and the
+datasheet gives the load as an operating condition.

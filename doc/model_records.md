@@ -19,52 +19,50 @@ below come from the bench model_records, which no row reads:
     signoff sim signoff/sikel_strip.toml model_records --corner tt,slow_cold,fast_hot -j 2
 
 It was run on the drawn preamp and shaper with the schematic postamp, discriminator and bias of this
-release (with the preamp's four-finger tail mirror). The run passed at every corner.
+release (the current-reuse preamp, the postamp at a gain near 8.6). The run passed at every corner.
 
 ## Model against transistors
 
-From the model bench at each corner in the clean-clone CI run of this release (the same runs' transistor
+From the model bench at each corner in the sign-off run of this release (the same runs' transistor
 figures beside it).
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| trim code | 3 | 1 | 6 |
-| model peak at 25,000 e (mV) | 190.0 | 192.1 | 192.4 |
-| transistor peak (mV) | 192.3 | 188.3 | 193.9 |
-| peak error (%) | -1.21 | +2.02 | -0.75 |
-| model peaking time (ns) | 33.9 | 35.8 | 36.1 |
-| transistor peaking time (ns) | 33.6 | 34.9 | 35.5 |
-| model tail (%) | +0.76 | +1.49 | -0.09 |
-| transistor tail (%) | +0.04 | +0.27 | -0.47 |
-| model ENC at 5 pF (e) | 1043 | 890 | 1181 |
-| transistor ENC at 5 pF (e) | 1028 | 883 | 1155 |
+| trim code | 3 | 2 | 6 |
+| model peak at 25,000 e (mV) | 179.0 | 154.2 | 206.6 |
+| transistor peak (mV) | 183.2 | 157.8 | 211.1 |
+| peak error (%) | -2.33 | -2.27 | -2.13 |
+| model peaking time (ns) | 32.2 | 31.7 | 33.5 |
+| transistor peaking time (ns) | 31.9 | 31.5 | 33.0 |
+| model tail (%) | +0.46 | -0.82 | -0.55 |
+| transistor tail (%) | -0.28 | -1.60 | -0.62 |
+| model ENC at 5 pF (e) | 864 | 818 | 914 |
+| transistor ENC at 5 pF (e) | 846 | 803 | 893 |
 
-Without its large-signal curves the model's 25,000-electron peak would be the linear one, 186.4, 176.4 and
-188.3 mV, so the front end's expansion is worth 2 to 9 % and must be in the model to meet the 5 % row at
-slow_cold.
+Without its large-signal curves the model's 25,000-electron peak would be the linear one, 178.3, 153.1 and
+206.0 mV. With the shaper's swing halved the front end hardly expands any more, so the curves are worth
+under 1 % at 25,000 electrons; they still matter at the larger charges below.
 
 ## Linearity
 
 Gain at each charge against the gain at 25,000 electrons, in %. The pulse bench's transistor figures from
-`signoff sim signoff/sikel_strip.toml pulse --corner tt` and `--corner slow_cold` of the same day are
-given for comparison. fast_hot's pulse bench was not run on this postamp.
+the sign-off run of this release are given for comparison.
 
-| electrons | tt | slow_cold | fast_hot | tt, pulse bench | slow_cold, pulse bench |
-|---|---|---|---|---|---|
-| 2,500 | -2.11 | -8.11 | -2.44 | -1.95 | -5.36 |
-| 5,000 | -1.85 | -7.62 | -2.18 | -1.69 | -4.88 |
-| 10,000 | -1.33 | -6.51 | -1.64 | -1.21 | -3.94 |
-| 50,000 | +1.07 | +14.52 | +3.09 | +1.13 | +15.42 |
-| 75,000 | +1.47 | +8.82 | +1.91 | | |
-| 100,000 | -11.48 | -11.82 | -15.74 | | |
+| electrons | tt | slow_cold | fast_hot | tt, pulse bench | slow_cold, pulse bench | fast_hot, pulse bench |
+|---|---|---|---|---|---|---|
+| 2,500 | -1.19 | -1.44 | -1.11 | -1.22 | -1.58 | -0.80 |
+| 5,000 | -1.04 | -1.26 | -0.96 | -1.06 | -1.37 | -0.68 |
+| 10,000 | -0.75 | -0.91 | -0.67 | -0.76 | -0.99 | -0.46 |
+| 50,000 | +0.61 | +1.16 | -1.16 | +0.00 | +0.82 | -1.92 |
+| 75,000 | -2.06 | +2.18 | -11.02 | | | |
+| 100,000 | -12.21 | -0.15 | -25.68 | | | |
 
-The gain rises with the charge up to 50,000 electrons, because the follower speeds up with its current
-and gm3 carries nearly the whole strip current at the peak with a tail of only about 0.55 uA. The model
-puts gm3's saturation at 567, 583 and 541 nA. Past that the shaper's output stops at the level that the DC
-sweep reached, which is what bends the 100,000-electron point down. From 50,000 electrons up the follower
-carries more than the 300 nA of its runs, and Tin is held at its last value there. At 50,000 electrons
-the model still lands within one percentage point of the pulse bench, but the 75,000 and 100,000-electron
-points are its least certain figures.
+Up to 50,000 electrons the model follows the pulse bench within about one percentage point. The model
+puts gm3's saturation at 951, 944 and 956 nA, so gm3 no longer steers fully before 100,000 electrons.
+Past 50,000 electrons the postamp's DC curve bends the gain down, hardest at fast_hot, where the
+channel's gain is highest. From 50,000 electrons up the follower carries more
+than the 300 nA of its runs and Tin is held at its last value, so the 75,000 and 100,000-electron
+points are the model's least certain figures.
 
 ## ENC against strip capacitance
 
@@ -72,23 +70,23 @@ ENC in electrons rms, by the 2,500-electron gain at each capacitance.
 
 | strip (pF) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 0 | 413 | 358 | 483 |
-| 2.5 | 714 | 613 | 826 |
-| 5 | 1043 | 890 | 1181 |
-| 7.5 | 1335 | 1136 | 1492 |
-| 10 | 1597 | 1356 | 1770 |
-| 15 | 2059 | 1744 | 2263 |
-| 20 | 2468 | 2089 | 2705 |
+| 0 | 564 | 518 | 620 |
+| 2.5 | 688 | 641 | 741 |
+| 5 | 864 | 818 | 914 |
+| 7.5 | 1044 | 996 | 1092 |
+| 10 | 1216 | 1165 | 1264 |
+| 15 | 1533 | 1475 | 1584 |
+| 20 | 1821 | 1755 | 1878 |
 
 ## Pile-up
 
 A regular train of 25,000-electron pulses, 10 us long, read at its last pulse: the baseline just before it
-and its peak, both against the quiet baseline, in mV. A single pulse peaks at 190.0, 192.1 and 192.4 mV.
+and its peak, both against the quiet baseline, in mV. A single pulse peaks at 179.0, 154.2 and 206.6 mV.
 
 | rate | tt baseline | tt peak | slow_cold baseline | slow_cold peak | fast_hot baseline | fast_hot peak |
 |---|---|---|---|---|---|---|
-| 1 MHz | 0.03 | 190.1 | 0.06 | 192.5 | 0.03 | 192.6 |
-| 2 MHz | 0.34 | 191.5 | 0.81 | 197.9 | 0.46 | 194.5 |
+| 1 MHz | 0.02 | 179.0 | -0.01 | 154.2 | 0.01 | 206.7 |
+| 2 MHz | 0.30 | 179.6 | -0.18 | 154.4 | 0.14 | 207.3 |
 
 The shaper passes the strip's charge at DC, but with the 200 ns pole cancelled each pulse is over within
 about 300 ns. Only the residual tail piles up, so the baseline moves by under 1 mV. The model has no
@@ -102,12 +100,12 @@ sampling error.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 50 % point (e) | 5003 | 5018 | 5001 |
-| width (e) | 1033 | 882 | 1170 |
-| model ENC (e) | 1043 | 890 | 1181 |
-| output rms (mV) | 7.76 | 6.29 | 8.87 |
+| 50 % point (e) | 4999 | 5001 | 4998 |
+| width (e) | 857 | 810 | 906 |
+| model ENC (e) | 864 | 818 | 914 |
+| output rms (mV) | 6.08 | 4.94 | 7.42 |
 
-The pulse-height spectra of the same run give means of 18.5, 37.2, 74.9 and 190.0 mV for 2,500, 5,000,
+The pulse-height spectra of the same run give means of 17.6, 35.4, 71.0 and 179.0 mV for 2,500, 5,000,
 10,000 and 25,000 electrons at tt, each with the output rms as its width.
 
 ## Limits of the model
