@@ -5,15 +5,7 @@ sikel-strip front end at its operating point: the fold sinks' margin over Vdsat,
 * for its operating point (through 1 Gohm the pair's gate current of about 0.2 nA moved it by 0.2 V).
 * Each source's current gives its side's capacitance at 10 MHz, where most of the noise lies; the sum
 * is what the input pair's series noise sees besides the strip.
-.include ../netlist/sikel_strip.spice
-
-vdd vdd 0 {vdd}
-vrefsupply refsupply 0 {vdd}
-iref refsupply iref 10u
-.include loop_levels.inc
-vhiten hit_en_source 0 {vdd}
-rhiten hit_en_source hit_en 100
-vvth vth 0 0.9
+.include awake_chain.inc
 
 vpad pad_drive 0 dc 0 ac 0
 cpad pad_drive pad 1
@@ -23,10 +15,6 @@ csense sense_drive sense 1
 
 xdut pad in sense vg vg outp outn hit vth vthref trim0 trim1 trim2 en enb run runb hit_en iref vdd 0
 + sikel_strip_chain
-
-coutp outp 0 250f
-coutn outn 0 250f
-chit hit 0 20f
 
 .control
 op

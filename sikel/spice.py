@@ -1,4 +1,5 @@
-"""ngspice runs of the command benches, and the figure printing that every bench script shares."""
+"""ngspice runs of the command benches, the figure printing that every bench script shares, and the
+`signoff sim` runs of the record generators in doc/."""
 
 import os
 import re
