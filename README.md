@@ -86,7 +86,7 @@ macro cell with pins and an abstract. Sixteen channels tiled with a shared bias 
 left to later work by the specification.
 
 A whole `.ci/run` in a fresh clone with an empty HOME, made in a folder whose path has capital letters
-(/tmp/CI-Run/Sikel-Strip/Clone), took 937 s on 8 cores, 926 s of it for `make test`, with both
+(/tmp/CI-Run2/Sikel-Strip/Clone), took 1068 s on 8 cores, 1054 s of it for `make test`, with both
 configurations (the channel and the drawn core) and their planted faults. It ended SIGNOFF PASS for
 both; the open items it printed are the project's own, listed in `signoff/pending`.
 
