@@ -368,7 +368,7 @@ Review of the current-reuse preamp
 The change that closed the ENC row (MNS1 AC-coupled to IN as a second input device, with its bias and
 filter changes) alters the topology of the preamp's transconductor, so it had its own review before it
 was drawn: a separate review pass, with no part in the change, read, calculated and simulated the
-changed netlists. C1 to C7 are its findings.
+changed netlists. C1 to C7 are its findings, C8 a later one.
 
 .. list-table::
    :header-rows: 1
@@ -419,5 +419,12 @@ changed netlists. C1 to C7 are its findings.
      - MPT's own channel noise is about 240 e, 9.5 % of the noise power, beyond the reach of its gate
        filter.
      - minor
-     - None: the ENC row holds with it, and degeneration would cost headroom at slow_cold.
+     - RTS, rppd, degenerates MPT's source: MPT and RTS now carry 3.3 to 4.7 % of the noise power
+       (doc/noise_budget.md).
      - ``enc`` row; the noise bench's device list.
+   * - C8
+     - At 85 C the pulse peaked at 37.7 ns (tt, 1.14 V) and 41.0 ns (ss, wcs); the corners hid
+       it.
+     - moderate
+     - Follower mirror cascoded on MNIB, fold re-biased: ss still 37.8 ns.
+     - ``peaking_hot`` row; ``signoff/pending``.

@@ -29,7 +29,7 @@ TRACK, TRACK_SPACE = 240, 360
 QUIET_SPACE = 800  # beside a track that carries a sensitive net
 SHIELD_FROM = 15000  # side by side for longer than this, two sensitive nets get a shield between
 SPINE, SPINE_SPACE = 300, 500
-WIDE = {"VDD": 1000, "VSS": 1000, "TAIL": 1000}  # tracks that carry the bias currents
+WIDE = {"VDD": 1000, "VSS": 1000, "TAIL": 1000, "TS": 1000}  # tracks that carry the bias currents
 RAILS = ("VSS", "VDD")  # what a shield track is tied to, in order of choice
 BEND_SPACE = 0.18  # um between the stripes of a bent resistor
 WIDTH_DELTA = {"rhigh": -0.04, "rppd": 0.006, "rsil": 0.0}  # the model's weff - w, um
@@ -68,9 +68,9 @@ PLANS = {
         "stripe": 30,
         "sensitive": {"IN", "INSENSE", "GATE", "D", "OUT", "F1", "F2", "X1", "X2", "G1"},
         "bands": [
-            ([split("XMPT", 42, (0, 2))], [split("XMPT", 42, (1, 2))]),
+            ([split("XMPT", 42, (0, 2)), "XRTS"], [split("XMPT", 42, (1, 2))]),
             ([pair("XMP1", "XMP2", 8, 2)],
-             [pair("XMPC1", "XMPC2", 8), "XMPCD", "XMPREF", "XMSB2", "XMSE7", "XMSE8", "XMPCB", "XMPFD", "XMPFS2",
+             [pair("XMPC1", "XMPC2", 8), "XMPCD", "XMPREF", "XRPS", "XMSB2", "XMSE7", "XMSE8", "XMPCB", "XRCS", "XMPFD", "XMPFS2",
               "XMSB3", "XMSE9", "XMSE10"]),
             ([pair("XMP3", "XMP4", 1), "XMPLD", "XMSBL", "XMSEL", "XMSGP", pair("XMNC1", "XMNC2", 1), "XMPRS", "XRL",
               "XMSE2", "XMSRG", "XMNF", "XMNK", "XMPFS", "XMNFS", "XMSRV", "XMSEI"],
@@ -78,7 +78,7 @@ PLANS = {
             (["XCCB", "XCPC", "XCFP", "XCFPL", "XCFPF", "XCFNF", "XRFP", "XRFPF", "XRFNF", "XRFPL", "XRFCAS", "XRFPC",
               "XRPFS", "XRNFS", "XRPFD", "XRPFS2", "XRNFD", "XRB", "XRD3", "XRD4", "XRDL"],
              ["XMNIB", "XMNP", "XRNP", "XRNQ", "XMSEP", "XMNL", "XRNL", "XRNLQ", "XMSELW", "XMNSK", "XRSK", "XRSKQ",
-              "XMSE1", "XMNCB", "XMSE3", "XMNWB", "XMNFD", "XMSB4", "XMSE5", "XMSE6", "XMSBC", "XMSBP", "XMSEPC"]),
+              "XMSE1", "XMNCB", "XMSE3", "XMNWB", "XMNWC", "XMNFD", "XMSB4", "XMSE5", "XMSE6", "XMSBC", "XMSBP", "XMSEPC"]),
         ],
     },
 }

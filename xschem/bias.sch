@@ -84,10 +84,10 @@ C {lab_pin.sym} 380 160 0 0 {name=l44 lab=FGATE}
 C {lab_pin.sym} 420 190 0 0 {name=l45 lab=VSET}
 C {lab_pin.sym} 420 160 0 0 {name=l46 lab=VSS}
 T {replica of MN4 at a third of its current} 440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 280 0 0 {name=R1 w=0.5e-6 l=75.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 280 0 0 {name=R1 w=0.5e-6 l=63.67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 250 0 0 {name=l47 lab=VSET}
 C {lab_pin.sym} 400 310 0 0 {name=l48 lab=VSS}
-T {42 k: VREF 0.46 V at tt, 0.40 V at slow_cold, 0.52 V at fast_hot} 420 270 0 0 0.2 0.2 {}
+T {35 k: VREF 0.39 V at tt, as low as the IN sink allows at slow_cold} 420 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 40 0 0 {name=MN4 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 10 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 620 40 0 0 {name=l50 lab=FGATE}

@@ -42,7 +42,7 @@ N 20 -240 100 -240 {lab=VSS}
 C {lab_pin.sym} 100 -240 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} -20 -240 0 0 {name=l12 lab=IB}
 T {2 uA into the PMOS bias diode} 170 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=PPB l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=PPB l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -90 20 -110 {lab=VDD}
 C {lab_pin.sym} 20 -110 0 1 {name=l13 lab=VDD}
 N 20 -30 20 -10 {lab=PB}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 -10 0 1 {name=l14 lab=PB}
 N 20 -60 100 -60 {lab=VDD}
 C {lab_pin.sym} 100 -60 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} -20 -60 0 0 {name=l16 lab=PB}
-T {PMOS bias diode, 0.33 uA per um: low Vdsat in PB1 and PB2} 170 -70 0 0 0.2 0.2 {}
+T {PMOS bias diode, 0.2 uA per um: PB1 and PB2 keep saturation up to a 0.2 V swing at fast_hot} 170 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=PPBSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 90 20 70 {lab=VDD}
 C {lab_pin.sym} 20 70 0 1 {name=l17 lab=VDD}
@@ -60,7 +60,7 @@ N 20 120 100 120 {lab=VDD}
 C {lab_pin.sym} 100 120 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} -20 120 0 0 {name=l20 lab=EN}
 T {EN low: PMOS bias gates to VDD} 170 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=PCB l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=PCB l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 270 20 250 {lab=VDD}
 C {lab_pin.sym} 20 250 0 1 {name=l21 lab=VDD}
 N 20 330 20 350 {lab=VCP}
@@ -119,18 +119,18 @@ N 720 -420 800 -420 {lab=VSS}
 C {lab_pin.sym} 800 -420 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 680 -420 0 0 {name=l44 lab=INN}
 T {weak inversion, gm/Id near 21; gate area as before} 870 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 700 -240 0 0 {name=RS1 w=3.9e-6 l=2.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 -240 0 0 {name=RS1 w=3.9e-6 l=3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 700 -270 700 -290 {lab=S1}
 C {lab_pin.sym} 700 -290 0 1 {name=l45 lab=S1}
 N 700 -210 700 -190 {lab=T}
 C {lab_pin.sym} 700 -190 0 1 {name=l46 lab=T}
-T {rhigh, 0.83 kohm: its TC and corner spread offset those of gm and RL} 870 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 700 -60 0 0 {name=RS2 w=3.9e-6 l=2.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {rhigh, 1.1 kohm: linear to 50,000 e at fast_hot; its TC and spread offset those of gm and RL} 870 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 -60 0 0 {name=RS2 w=3.9e-6 l=3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 700 -90 700 -110 {lab=S2}
 C {lab_pin.sym} 700 -110 0 1 {name=l47 lab=S2}
 N 700 -30 700 -10 {lab=T}
 C {lab_pin.sym} 700 -10 0 1 {name=l48 lab=T}
-T {rhigh, 0.83 kohm: its TC and corner spread offset those of gm and RL} 870 -70 0 0 0.2 0.2 {}
+T {rhigh, 1.1 kohm: linear to 50,000 e at fast_hot; its TC and spread offset those of gm and RL} 870 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MT l=2u w=58u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 90 720 70 {lab=T}
 C {lab_pin.sym} 720 70 0 1 {name=l49 lab=T}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 1400 -470 0 1 {name=l63 lab=VDD}
 N 1400 -390 1400 -370 {lab=OUTN}
 C {lab_pin.sym} 1400 -370 0 1 {name=l64 lab=OUTN}
 T {26 kohm for a gain near 8; Tb near 8 ns with the 250 fF pin load} 1570 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=PB1 l=1u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=PB1 l=1u w=72u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 -270 1420 -290 {lab=VDD}
 C {lab_pin.sym} 1420 -290 0 1 {name=l65 lab=VDD}
 N 1420 -210 1420 -190 {lab=OUTP}
@@ -179,8 +179,8 @@ C {lab_pin.sym} 1420 -190 0 1 {name=l66 lab=OUTP}
 N 1420 -240 1500 -240 {lab=VDD}
 C {lab_pin.sym} 1500 -240 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1380 -240 0 0 {name=l68 lab=PB}
-T {16 uA, about half the pair current: CM 0.85 V, 0.80 V at slow_cold} 1570 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=PB2 l=1u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {17 uA, about half the pair current: CM 0.87 V, 0.83 V at slow_cold} 1570 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=PB2 l=1u w=72u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 -90 1420 -110 {lab=VDD}
 C {lab_pin.sym} 1420 -110 0 1 {name=l69 lab=VDD}
 N 1420 -30 1420 -10 {lab=OUTN}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 1420 -10 0 1 {name=l70 lab=OUTN}
 N 1420 -60 1500 -60 {lab=VDD}
 C {lab_pin.sym} 1500 -60 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 1380 -60 0 0 {name=l72 lab=PB}
-T {16 uA, about half the pair current: CM 0.85 V, 0.80 V at slow_cold} 1570 -70 0 0 0.2 0.2 {}
+T {17 uA, about half the pair current: CM 0.87 V, 0.83 V at slow_cold} 1570 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 120 0 0 {name=WOP model=cparasitic C=5f spiceprefix=X}
 N 1400 90 1400 70 {lab=OUTP}
 C {lab_pin.sym} 1400 70 0 1 {name=l73 lab=OUTP}

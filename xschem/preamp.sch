@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-N 380 0 380 70 {lab=VDD}
 N 380 100 405 100 {lab=VDD}
 N 405 0 405 100 {lab=VDD}
 N 340 100 340 160 {lab=PB}
@@ -73,7 +72,6 @@ N 365 1580 365 2120 {lab=VSS}
 N 280 1580 300 1580 {lab=RUNB}
 N 200 1610 200 1670 {lab=NFF}
 N 200 1730 200 2120 {lab=VSS}
-N 1340 1250 1340 1320 {lab=VDD}
 N 1340 1350 1365 1350 {lab=VDD}
 N 1365 1250 1365 1350 {lab=VDD}
 N 1280 1350 1300 1350 {lab=PT}
@@ -302,21 +300,21 @@ T {cascode bias} 1300 -120 0 0 0.3 0.3 {}
 T {2 pF behind 1 M: cascode gate noise} 1660 660 0 0 0.2 0.2 {}
 T {2 pF behind 1 M: cascode gate noise} 1900 320 0 0 0.2 0.2 {}
 T {follower bias} -1500 1130 0 0 0.3 0.3 {}
-T {110 k: the same 0.2 V at twice the current} -960 1270 0 0 0.2 0.2 {}
+T {76 k: 0.2 V at 2.7 uA} -960 1270 0 0 0.2 0.2 {}
 T {two MPFS fingers: twice the current, faster wake} -900 1440 0 0 0.2 0.2 {}
 T {1 M with CFPF: corner near 1.6 MHz} -920 1520 0 0 0.2 0.2 {}
 T {filter bypass while RUN is low} -520 1510 0 0 0.2 0.2 {}
 T {0.1 pF} -440 1630 0 0 0.2 0.2 {}
-T {110 k, as RPFD} 20 1270 0 0 0.2 0.2 {}
+T {76 k, as RPFD} 20 1270 0 0 0.2 0.2 {}
 T {feeds MNFD at twice the sink current} 80 1440 0 0 0.2 0.2 {}
 T {two MNFS fingers} -220 1780 0 0 0.2 0.2 {}
-T {110 k, as RPFD} 80 1910 0 0 0.2 0.2 {}
+T {61 k: 0.16 V at 2.7 uA} 80 1910 0 0 0.2 0.2 {}
 T {1 M with CFNF: corner near 1.6 MHz} 0 1520 0 0 0.2 0.2 {}
 T {filter bypass while RUN is low} 400 1510 0 0 0.2 0.2 {}
 T {0.1 pF} 220 1750 0 0 0.2 0.2 {}
 T {folding and load} 700 1130 0 0 0.3 0.3 {}
 T {input pair} 1280 1190 0 0 0.3 0.3 {}
-T {1.0 mA, 420 unit fingers} 1440 1340 0 0 0.2 0.2 {}
+T {1.1 mA, 420 unit fingers} 1440 1340 0 0 0.2 0.2 {}
 T {gm/Id 21 at 0.5 mA; minimum L keeps the gate small} 1550 1640 0 0 0.2 0.2 {}
 T {matched to MP1} 1020 1640 0 0 0.2 0.2 {}
 T {keeps the fold swing off the Cgd of MP1} 1550 1760 0 0 0.2 0.2 {}
@@ -326,11 +324,11 @@ T {weak inversion for the most gm at 17 uA} 1920 1830 0 0 0.2 0.2 {}
 T {18 k: A near 58, output pole above 1 Grad/s} 1520 1550 0 0 0.2 0.2 {}
 T {opens the load while RUN is low; 1 k of the load} 860 1550 0 0 0.2 0.2 {}
 T {follower sources} 2280 1130 0 0 0.3 0.3 {}
-T {420 k: 25 nA under MNFS, which MNK makes up} 2660 1270 0 0 0.2 0.2 {}
+T {318 k: 30 nA under MNFS, which MNK makes up} 2660 1270 0 0 0.2 0.2 {}
 T {source into OUT, one finger of MPFD} 2720 1410 0 0 0.2 0.2 {}
-T {common-gate follower, gm/Id 27 at 0.5 uA} 2720 1540 0 0 0.2 0.2 {}
+T {common-gate follower, gm/Id 31 at 0.73 uA; wide and short for a low GATE} 2720 1540 0 0 0.2 0.2 {}
 T {sink at IN, one finger of MNFD} 2720 1780 0 0 0.2 0.2 {}
-T {400 k: MNFS keeps its Vdsat at IN = 0.40 V, slow_cold} 2660 1900 0 0 0.2 0.2 {}
+T {242 k: MNFS keeps its Vdsat at IN = 0.35 V, slow_cold} 2660 1900 0 0 0.2 0.2 {}
 T {overload catcher: off at rest, feeds IN from VDD when GATE flies up} 1900 1720 0 0 0.2 0.2 {}
 T {RUN and power-down switches} -1600 -120 0 0 0.3 0.3 {}
 T {bias gate to its off rail} -1560 175 0 0 0.2 0.2 {}
@@ -372,24 +370,24 @@ C {sg13g2_pr/rppd.sym} 1820 1470 0 1 {name=RL w=0.5e-6 l=34.76e-6 model=rppd bod
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 1470 0 0 {name=MPRS l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1880 260 0 0 {name=CCB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1640 595 0 0 {name=CPC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1550 0 0 {name=MNF l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1550 0 0 {name=MNF l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1670 0 1 {name=MNK l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1020 1450 0 0 {name=MPFD l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} -1000 1330 0 1 {name=RPFD w=0.5e-6 l=37.1e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -1000 1330 0 1 {name=RPFD w=0.5e-6 l=27.83e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} -720 1580 0 1 {name=RFPF w=0.5e-6 l=338.1e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -320 1580 2 0 {name=CFPF model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 1580 2 1 {name=MSB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1420 0 0 {name=MPFS l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 2620 1330 0 1 {name=RPFS w=0.5e-6 l=156e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2620 1330 0 1 {name=RPFS w=0.5e-6 l=117e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 1450 0 0 {name=MPFS2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} -20 1330 0 1 {name=RPFS2 w=0.5e-6 l=37.1e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -20 1330 0 1 {name=RPFS2 w=0.5e-6 l=27.83e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1730 0 1 {name=MNFD l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} -20 1840 0 0 {name=RNFD w=0.5e-6 l=37.1e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -20 1840 0 0 {name=RNFD w=0.5e-6 l=22.26e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 200 1580 0 1 {name=RFNF w=0.5e-6 l=338.1e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 200 1700 0 0 {name=CFNF model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1580 0 0 {name=MSB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1790 0 0 {name=MNFS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 2620 1910 0 1 {name=RNFS w=0.5e-6 l=148.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2620 1910 0 1 {name=RNFS w=0.5e-6 l=89.16e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 770 0 0 {name=MSRV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1040 770 0 0 {name=MSRG l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 250 2 1 {name=MSB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -492,15 +490,15 @@ T {80 k: MP1 keeps Vdsat + 50 mV at every corner} -1640 3070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 2900 0 0 {name=MPCB l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 2930 0 1 {name=q19 sig_type=std_logic lab=VCASG}
 C {lab_pin.sym} -1320 2900 0 0 {name=q20 sig_type=std_logic lab=PT}
-C {lab_pin.sym} -1280 2870 0 1 {name=q21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1280 2870 0 1 {name=q21 sig_type=std_logic lab=CS}
 C {lab_pin.sym} -1280 2900 0 1 {name=q22 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 3080 0 0 {name=MNCB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 3080 0 0 {name=MNCB l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1080 3050 0 1 {name=q23 sig_type=std_logic lab=VCASG}
 C {lab_pin.sym} -1120 3080 0 0 {name=q24 sig_type=std_logic lab=VCASG}
 C {lab_pin.sym} -1080 3110 0 1 {name=q25 sig_type=std_logic lab=VPCG}
 C {lab_pin.sym} -1080 3080 0 1 {name=q26 sig_type=std_logic lab=VSS}
 T {one tail finger, 2.5 uA} -1340 2820 0 0 0.2 0.2 {}
-T {three times MNC1 density: MNS1 and MNS2 keep Vdsat + 50 mV at fast_hot} -1180 3160 0 0 0.2 0.2 {}
+T {five times MNC1 density: MNS1 and MNS2 keep Vdsat + 50 mV at fast_hot} -1180 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 3080 0 0 {name=MNSK l=1u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 3050 0 1 {name=q27 sig_type=std_logic lab=VPCG}
 C {lab_pin.sym} -820 3080 0 0 {name=q28 sig_type=std_logic lab=IB}
@@ -542,7 +540,7 @@ C {lab_pin.sym} -1780 3530 0 1 {name=q51 sig_type=std_logic lab=D}
 C {lab_pin.sym} -1820 3500 0 0 {name=q52 sig_type=std_logic lab=PLF}
 C {lab_pin.sym} -1780 3470 0 1 {name=q53 sig_type=std_logic lab=RD3}
 C {lab_pin.sym} -1780 3500 0 1 {name=q54 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} -1780 3380 0 0 {name=RD3 w=0.5e-6 l=15.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1780 3380 0 0 {name=RD3 w=0.5e-6 l=9.072e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1780 3350 0 0 {name=q55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -1780 3410 0 0 {name=q56 sig_type=std_logic lab=RD3}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1560 3500 0 0 {name=MP4 l=0.5u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -550,17 +548,17 @@ C {lab_pin.sym} -1540 3530 0 1 {name=q57 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} -1580 3500 0 0 {name=q58 sig_type=std_logic lab=PLF}
 C {lab_pin.sym} -1540 3470 0 1 {name=q59 sig_type=std_logic lab=RD4}
 C {lab_pin.sym} -1540 3500 0 1 {name=q60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} -1540 3380 0 0 {name=RD4 w=0.5e-6 l=8.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1540 3380 0 0 {name=RD4 w=0.5e-6 l=5.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1540 3350 0 0 {name=q61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -1540 3410 0 0 {name=q62 sig_type=std_logic lab=RD4}
 T {five fingers of MP4, 22 uA} -1900 3560 0 0 0.2 0.2 {}
-T {40 uA with 0.17 V of degeneration: RL returns 18 uA of it to D, which sits one Vgs of MNS2 up} -1640 3560 0 0 0.2 0.2 {}
+T {48 uA with 0.13 V of degeneration: RL returns 21 uA of it to D, which sits one Vgs of MNS2 up} -1640 3560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 3500 0 0 {name=MPLD l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 3530 0 1 {name=q63 sig_type=std_logic lab=PL}
 C {lab_pin.sym} -1320 3500 0 0 {name=q64 sig_type=std_logic lab=PL}
 C {lab_pin.sym} -1280 3470 0 1 {name=q65 sig_type=std_logic lab=RDL}
 C {lab_pin.sym} -1280 3500 0 1 {name=q66 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} -1280 3380 0 0 {name=RDL w=0.5e-6 l=37.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1280 3380 0 0 {name=RDL w=0.5e-6 l=22.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1280 3350 0 0 {name=q67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -1280 3410 0 0 {name=q68 sig_type=std_logic lab=RDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1060 3680 0 0 {name=MNL l=1u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -621,12 +619,12 @@ C {lab_pin.sym} -720 4100 0 0 {name=q106 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} -680 4070 0 1 {name=q107 sig_type=std_logic lab=D}
 C {lab_pin.sym} -680 4100 0 1 {name=q108 sig_type=std_logic lab=VDD}
 T {G1 reset to D while RUN is low} -940 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 4100 0 0 {name=MNWB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 4070 0 1 {name=q109 sig_type=std_logic lab=PF}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 4100 0 0 {name=MNWB l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 4070 0 1 {name=q109 sig_type=std_logic lab=WBC}
 C {lab_pin.sym} -420 4100 0 0 {name=q110 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -380 4130 0 1 {name=q111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 4100 0 1 {name=q112 sig_type=std_logic lab=VSS}
-T {follower bias, a fifth of MNIB} -440 4180 0 0 0.2 0.2 {}
+T {follower bias, one finger of MNIB} -440 4180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1380 2640 0 0 {name=RNQ w=0.5e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1380 2610 0 0 {name=q1 sig_type=std_logic lab=NPS}
 C {lab_pin.sym} -1380 2670 0 0 {name=q2 sig_type=std_logic lab=NPQ}
@@ -644,3 +642,24 @@ C {lab_pin.sym} -880 4030 0 1 {name=q9 sig_type=std_logic lab=NLQ}
 C {lab_pin.sym} -920 4060 0 0 {name=q10 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -880 4090 0 1 {name=q11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -880 4060 0 1 {name=q12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 70 0 1 {name=q320 sig_type=std_logic lab=PS}
+C {lab_pin.sym} 1340 1320 0 1 {name=q321 sig_type=std_logic lab=TS}
+C {sg13g2_pr/rppd.sym} 3300 100 0 0 {name=RTS w=20e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 70 0 0 {name=q300 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3300 130 0 0 {name=q301 sig_type=std_logic lab=TS}
+T {63 ohm: 60 mV at 1 mA, so MPT adds little noise} 3320 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3560 100 0 0 {name=RPS w=0.5e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3560 70 0 0 {name=q302 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3560 130 0 0 {name=q303 sig_type=std_logic lab=PS}
+T {105 times RTS for MPREF} 3580 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3820 100 0 0 {name=RCS w=0.5e-6 l=23.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3820 70 0 0 {name=q304 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3820 130 0 0 {name=q305 sig_type=std_logic lab=CS}
+T {twice RPS for MPCB at half its current} 3840 150 0 0 0.2 0.2 {}
+T {tail degeneration} 3280 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 500 0 0 {name=MNWC l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3340 470 0 1 {name=q310 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 3300 500 0 0 {name=q311 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 3340 530 0 1 {name=q312 sig_type=std_logic lab=WBC}
+C {lab_pin.sym} 3340 500 0 1 {name=q313 sig_type=std_logic lab=VSS}
+T {cascode: MNWB sees a fixed drain, so the follower current does not follow VDD} 3380 560 0 0 0.2 0.2 {}

@@ -343,8 +343,8 @@ T {gm/Id 22, 450 uS at 20 uA} -1520 1460 0 0 0.2 0.2 {}
 T {short L keeps T2 low at fast_hot} -890 1460 0 0 0.2 0.2 {}
 T {cascode, gain near 90} -1460 1340 0 0 0.2 0.2 {}
 T {cascode, gain near 90} -890 1400 0 0 0.2 0.2 {}
-T {40 uA tail} -1040 1660 0 0 0.2 0.2 {}
-T {mirror, diode near the OUT level} -1520 1190 0 0 0.2 0.2 {}
+T {43 uA tail at tt} -1040 1660 0 0 0.2 0.2 {}
+T {mirror, wide so that X2 leaves M2A room at 1.14 V and 85 C} -1520 1190 0 0 0.2 0.2 {}
 T {mirror, diode near the OUT level} -890 1190 0 0 0.2 0.2 {}
 T {Cf 60 fF, top plate on VG; 2.3 times against 2.1 times gm3, the extra 10 % holds the peaking time} -480 1390 0 0 0.2 0.2 {}
 T {shorts Cf, takes the preamp bias while RUN is low} -610 1430 0 0 0.2 0.2 {}
@@ -354,7 +354,7 @@ T {same density as gm3, so d holds over corners} 20 1460 0 0 0.2 0.2 {}
 T {OUT up pulls current out of TC} 770 1460 0 0 0.2 0.2 {}
 T {cascode, output far above Rtc} 120 1340 0 0 0.2 0.2 {}
 T {cascode, output far above Rtc} 770 1400 0 0 0.2 0.2 {}
-T {7.7 uA tail} 620 1660 0 0 0.2 0.2 {}
+T {11 uA tail at tt} 620 1660 0 0 0.2 0.2 {}
 T {W/L 4 keeps K4A in saturation} 140 1190 0 0 0.2 0.2 {}
 T {W/L 4 keeps K4A in saturation} 770 1190 0 0 0.2 0.2 {}
 T {1.48 pF: best tail at code 3 at tt} 1020 1360 0 0 0.2 0.2 {}
@@ -372,7 +372,7 @@ T {shorts R3 while TRIM2 is low} 3120 1370 0 0 0.2 0.2 {}
 T {holds C1 at RTN while RUN is low} 3530 1390 0 0 0.2 0.2 {}
 T {holds C1 at RTN while RUN is low} 3590 1210 0 0 0.2 0.2 {}
 T {gm3, feedback into VG} 4330 980 0 0 0.3 0.3 {}
-T {230 kohm, 1/2.1 of the old length: M3A and P3B keep their headroom} 4090 1160 0 0 0.2 0.2 {}
+T {205 kohm: M3A and P3B keep their headroom at slow_cold} 4090 1160 0 0 0.2 0.2 {}
 T {0.14 V drop, 0.22 V at slow_cold} 4860 1160 0 0 0.2 0.2 {}
 T {two fingers of W/L 4 for headroom at ss and -20 C} 4090 1290 0 0 0.2 0.2 {}
 T {two fingers of W/L 4 for headroom at ss and -20 C} 4860 1290 0 0 0.2 0.2 {}
@@ -422,8 +422,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -980 1470 0 0 {name=M2B l=0.25u w=20u ng=4 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} -1240 1350 0 1 {name=K2A l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -980 1350 0 0 {name=K2B l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1130 1610 0 0 {name=M2T l=2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1240 1200 0 1 {name=P2A l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -980 1200 0 0 {name=P2B l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1240 1200 0 1 {name=P2A l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -980 1200 0 0 {name=P2B l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -380 1305 2 0 {name=CF model=cap_cmim w=6.25e-6 l=6.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1470 0 1 {name=M4A l=2u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1470 0 0 {name=M4B l=2u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -438,8 +438,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4770 1470 0 0 {name=M3B l=2u w=0.42u ng=2 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 4570 1610 0 0 {name=M3T l=12u w=4.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4410 1300 0 1 {name=P3A l=0.5u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4770 1300 0 0 {name=P3B l=0.5u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 4390 1180 0 0 {name=R3A w=0.5e-6 l=71.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 4790 1180 0 1 {name=R3B w=0.5e-6 l=71.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 4390 1180 0 0 {name=R3A w=0.5e-6 l=63.75e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 4790 1180 0 1 {name=R3B w=0.5e-6 l=63.75e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1320 1305 0 1 {name=R0 w=0.5e-6 l=12.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1760 1305 2 1 {name=R1 w=0.5e-6 l=9.45e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2540 1305 0 1 {name=R2 w=0.5e-6 l=18.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -529,3 +529,4 @@ C {lab_wire.sym} 4390 1240 0 1 {name=l66 sig_type=std_logic lab=S3A}
 C {lab_wire.sym} 4790 1240 0 0 {name=l67 sig_type=std_logic lab=S3B}
 C {lab_wire.sym} 4390 1385 0 0 {name=l68 sig_type=std_logic lab=X3}
 C {lab_wire.sym} 4590 1540 0 1 {name=l69 sig_type=std_logic lab=T3}
+

@@ -30,28 +30,29 @@ marked as such. The datasheet (doc/datasheet.md) has the same figures with their
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| gain (mV per 1000 e, 25,000 e) | at least 4 | 7.33 | 6.31 | 8.45 | pulse |
-| peaking time from the start of the current (ns) | 18 to 36 | 31.9 | 31.5 | 33.0 | pulse |
-| peaking time of a 2,500 e pulse (ns) | 18 to 36 (project) | 32.7 | 32.3 | 33.7 | pulse |
-| tail 100 ns after the peak (%) | at most 8 | 0.28 | 1.60 | 0.62 | pulse |
-| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 1.2 | 1.6 | 1.9 | pulse |
-| output baseline at the best trim code (mV) | within 10 (project) | -1.4 | +2.8 | -4.2 | pulse |
-| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 846 | 803 | 893 | noise |
-| postamp gain at 100 kHz in the channel | 7 to 9 (project) | 8.68 | 8.62 | 8.45 | postamp_gain |
-| fold sinks' drain voltage over saturation (mV) | at least 50 (project) | 84 | 102 | 55 | front_op |
+| gain (mV per 1000 e, 25,000 e) | at least 4 | 6.53 | 5.40 | 7.88 | pulse |
+| peaking time from the start of the current (ns) | 18 to 36 | 30.6 | 30.0 | 31.8 | pulse |
+| the same at 85 C, with 1.14 / 1.26 V (ns) | 18 to 36 | 35.2 / 34.3 | **37.8** / **36.6** | | pulse |
+| peaking time of a 2,500 e pulse (ns) | 18 to 36 (project) | 31.2 | 30.5 | 32.4 | pulse |
+| tail 100 ns after the peak (%) | at most 8 | 0.35 | 1.69 | 0.70 | pulse |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 0.7 | 0.7 | 1.2 | pulse |
+| output baseline at the best trim code (mV) | within 10 (project) | +1.8 | +3.0 | +4.5 | pulse |
+| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 864 | 828 | 906 | noise |
+| postamp gain at 100 kHz in the channel | 7 to 9 (project) | 7.72 | 7.44 | 7.79 | postamp_gain |
+| fold sinks' drain voltage over saturation (mV) | at least 50 (project) | 78 | 93 | 60 | front_op |
 | missed 10,000 e pulses, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
-| output baseline over the 8 samples, standard deviation (mV) | | 30.6 | 31.7 | 29.3 | threshold |
+| output baseline over the 8 samples, standard deviation (mV) | | 28.9 | 29.8 | 28.2 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
-| baseline at READY against its final value (mV) | at most 2 | 1.11 | 0.58 | 0.54 | channel |
-| active power (mW) | at most 1.8 at tt | 1.70 | | | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 1.43 | channel |
+| baseline at READY against its final value (mV) | at most 2 | 0.64 | 0.31 | 0.16 | channel |
+| active power (mW) | at most 1.8 at tt | 1.71 | | | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 1.41 | channel |
 | hits for four 25,000 e pulses after wake-up | 4 | 4 | 4 | 4 | channel |
-| phase margin of the preamp loop (deg) | at least 45 | 81.0 | 77.5 | 84.1 | preamp_loop |
-| phase margin of the gm2 loop (deg) | at least 45 | 82.6 | 81.8 | 84.9 | shaper_loop |
-| phase margin of the preamp loop, drawn preamp and shaper alone (deg) | at least 45 | 81.3 | 77.9 | 84.8 | preamp_loop, sikel_core |
-| phase margin of the gm2 loop, drawn preamp and shaper alone (deg) | at least 45 | 74.5 | 71.2 | 79.2 | shaper_loop, sikel_core |
-| model peak against the transistors, 25,000 e (%) | at most 5 | 2.33 | 2.27 | 2.13 | model |
+| phase margin of the preamp loop (deg) | at least 45 | 74.5 | 68.3 | 79.0 | preamp_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 83.2 | 82.9 | 84.6 | shaper_loop |
+| phase margin of the preamp loop, drawn preamp and shaper alone (deg) | at least 45 | 76.5 | 71.0 | 81.0 | preamp_loop, sikel_core |
+| phase margin of the gm2 loop, drawn preamp and shaper alone (deg) | at least 45 | 75.7 | 73.4 | 79.6 | shaper_loop, sikel_core |
+| model peak against the transistors, 25,000 e (%) | at most 5 | 2.16 | 1.97 | 1.90 | model |
 
 | sequencer figure | limit | value | bench |
 |---|---|---|---|
@@ -63,18 +64,26 @@ marked as such. The datasheet (doc/datasheet.md) has the same figures with their
 | routing violations | 0 | 0 | sequencer_flow |
 
 Every binding row of the specification is met at the three corners, and so are the project's own rows.
+The peaking row fails at 85 C with slow transistors: the peaking_hot row runs the pulse bench at 85 C
+with typical and slow transistors at both ends of the supply, and ss with wcs passives peaks at 37.8 ns
+at 1.14 V and 36.6 ns at 1.26 V; with typical transistors at 85 C the channel peaks at 34.3 to 35.2 ns.
+The fastest crossing of the ranges, ss at -20 C with bcs passives, peaks at 25.6 ns with an ENC of
+995 e, so the shaper cannot be made faster without losing the ENC row there; the spread between the two
+comes from temperature and passives together (doc/design_notes.md). At 85 C and 1.14 V the gain at
+50,000 e also falls 4.5 % (tt) and 4.6 % (ss) below the 25,000 e gain; the project's linearity row is
+judged at the three corners only.
 The ENC row closes because the preamp reuses its current: the gate of the fold sink MNS1 is AC-coupled
 to IN, so above about 10 kHz MNS1 is an NMOS input device beside the PMOS pair, and the same current
-gives more transconductance (doc/design_notes.md). The postamp runs at a gain of 8.6 with the shaper's
-swing halved; that costs 9 to 11 % of ENC and more than doubles the spread of the output offset, which now sits at
-about 30 mV rms over mismatch samples. doc/noise_budget.md splits the noise by device and by band.
-The stretch ENC of 700 e at tt is missed (846 e). What stays open (a few crossings of the ranges and the
-output baseline under mismatch) is in `signoff/pending`.
+gives more transconductance (doc/design_notes.md). The postamp runs at a gain near 7.7 with the shaper's
+swing halved; that costs ENC and multiplies the shaper's offset, so the output offset spreads by 23 to
+30 mV rms over mismatch samples. doc/noise_budget.md splits the noise by device and by band.
+The stretch ENC of 700 e at tt is missed (864 e). What stays open (the peaking row at 85 C with slow transistors, a few crossings of the
+ranges and the output baseline under mismatch) is in `signoff/pending`.
 
 The planted faults (C1 at a unit cell, Cf drawn at twice its area, READY one clock early, and dummy
 gates of the input pair in the layout) are each caught, by the tail, peaking, sequencer and LVS checks.
 
-The drawn preamp (231 x 215 um) and shaper (156 x 125 um) pass the kit's DRC and match their schematics
+The drawn preamp (228 x 242 um) and shaper (156 x 123 um) pass the kit's DRC and match their schematics
 (`signoff run signoff/sikel_core.toml`, SIGNOFF PASS), and the planted layout fault is caught by LVS.
 That configuration also holds each drawn block's loop to its phase margin on the two drawn blocks alone,
 with their bias and the postamp's input from the bench (benches/block_loop.inc); the same loops in the
@@ -95,7 +104,7 @@ both; the open items it printed are the project's own, listed in `signoff/pendin
 | port | direction | level | function |
 |---|---|---|---|
 | PAD | analog input | VREF, about 0.4 V | strip; sinks up to 10 nA of leakage either way |
-| OUTP, OUTN | analog output | about 0.8 V common mode | shaped pulse, positive for electrons |
+| OUTP, OUTN | analog output | about 0.87 V common mode | shaped pulse, positive for electrons |
 | HIT | digital output | CMOS | high while the pulse is above threshold and HIT_EN is high |
 | VTH | analog input | 0.3 to 0.9 V | threshold, referred to VTHREF |
 | VTHREF | analog output | about 0.6 V | reference for the chip's threshold DAC |

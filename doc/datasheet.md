@@ -18,7 +18,7 @@ the corners' noise.
 ```
  strip     +-----------+   +---------+   +----------+   +---------+   +---------------+
  PAD ----->| protection|-->| preamp  |-->|  shaper  |-->| postamp |-->| discriminator |--> HIT
-           | rppd, hv  |IN | current |VG | gm2 gm3  |   | gain 8.6|   | followers,    |
+           | rppd, hv  |IN | current |VG | gm2 gm3  |   | gain 7.7|   | followers,    |
            | clamps    |   | follower|   | gm4 Cf C1|   | cmim    |   | 3 stages, NAND|
            +-----------+   +----^----+   | Rtc trim |   +----+----+   +-------^-------+
                                 |        +----^-----+        +--> OUTP/OUTN   | VTH, VTHREF
@@ -31,7 +31,7 @@ the corners' noise.
 | port | direction | level | function |
 |---|---|---|---|
 | PAD | analog input | VREF, about 0.4 V | strip; sinks up to 10 nA of leakage either way |
-| OUTP, OUTN | analog output | about 0.85 V common mode | shaped pulse, positive for electrons; 250 fF load each (see below) |
+| OUTP, OUTN | analog output | about 0.87 V common mode | shaped pulse, positive for electrons; 250 fF load each (see below) |
 | HIT | digital output | CMOS | high while the pulse is above threshold and HIT_EN is high |
 | VTH | analog input | 0.3 to 0.9 V | threshold, referred to VTHREF |
 | VTHREF | analog output | about 0.6 V | reference for the chip's threshold DAC |
@@ -59,9 +59,9 @@ datasheet`):
 
 | load on each output | ENC tt / slow_cold / fast_hot (e) | peaking tt / slow_cold / fast_hot (ns) |
 |---|---|---|
-| 100 fF | 961 / 918 / 1004 | 29.5 / 29.2 / 30.4 |
-| 250 fF | 846 / 803 / 893 | 32.7 / 32.3 / 33.7 |
-| 500 fF | 743 / 703 / 790 | 36.4 / 36.0 / 37.6 |
+| 100 fF | 981 / 947 / 1019 | 28.2 / 27.5 / 29.2 |
+| 250 fF | 864 / 828 / 906 | 31.2 / 30.5 / 32.4 |
+| 500 fF | 760 / 726 / 803 | 34.8 / 34.0 / 36.2 |
 
 A load of 100 fF misses the 1000 e limit at fast_hot, and one of 500 fF misses the 36 ns limit at
 fast_hot; the chip must load the outputs with about 250 fF, or buffer them.
@@ -75,44 +75,45 @@ in the last column. The model's agreement is in its own section.
 
 | characteristic | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| charge gain, 25,000 e (mV per 1000 e) | at least 4 | 7.33 | 6.31 | 8.45 | pulse |
-| gain of a 2,500 e pulse (mV per 1000 e) | | 7.24 | 6.21 | 8.38 | noise |
-| peaking time from the start of the current (ns) | 18 to 36 | 31.9 | 31.5 | 33.0 | pulse |
-| peaking time of a 2,500 e pulse (ns) | 18 to 36 | 32.7 | 32.3 | 33.7 | pulse |
+| charge gain, 25,000 e (mV per 1000 e) | at least 4 | 6.53 | 5.40 | 7.88 | pulse |
+| gain of a 2,500 e pulse (mV per 1000 e) | | 6.49 | 5.36 | 7.83 | noise |
+| peaking time from the start of the current (ns) | 18 to 36 | 30.6 | 30.0 | 31.8 | pulse |
+| peaking time of a 2,500 e pulse (ns) | 18 to 36 | 31.2 | 30.5 | 32.4 | pulse |
 | best trim code | | 3 | 2 | 6 | pulse |
-| tail 100 ns after the peak, best code (%) | at most 8 | 0.28 | 1.60 | 0.62 | pulse |
-| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 | 1.2 | 1.6 | 1.9 | pulse |
-| output baseline, best code (mV) | within 10 | -1.4 | +2.8 | -4.2 | pulse |
-| postamp gain at 100 kHz | 7 to 9 | 8.68 | 8.62 | 8.45 | postamp_gain |
-| output noise, rms (mV) | | 6.12 | 4.99 | 7.48 | noise |
-| ENC at 5 pF (e rms) | at most 1000 | 846 | 803 | 893 | noise |
-| ENC at 5 pF against a 2,500 e delta of 1 ns (e rms) | | 665 | 620 | 724 | noise |
+| tail 100 ns after the peak, best code (%) | at most 8 | 0.35 | 1.69 | 0.70 | pulse |
+| gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 | 0.7 | 0.7 | 1.2 | pulse |
+| output baseline, best code (mV) | within 10 | +1.8 | +3.0 | +4.5 | pulse |
+| postamp gain at 100 kHz | 7 to 9 | 7.72 | 7.44 | 7.79 | postamp_gain |
+| output noise, rms (mV) | | 5.60 | 4.44 | 7.10 | noise |
+| ENC at 5 pF (e rms) | at most 1000 | 864 | 828 | 906 | noise |
+| ENC at 5 pF against a 2,500 e delta of 1 ns (e rms) | | 647 | 602 | 705 | noise |
 | missed 10,000 e pulses, threshold at 5,000 e, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of noisy baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
-| output baseline over the 8 samples, standard deviation (mV) | | 30.6 | 31.7 | 29.3 | threshold |
+| output baseline over the 8 samples, standard deviation (mV) | | 28.9 | 29.8 | 28.2 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
-| baseline at READY against its final value (mV) | at most 2 | 1.11 | 0.58 | 0.54 | channel |
-| active power (mW) | at most 1.8 at tt | 1.70 | 1.17 | 2.49 | channel |
-| supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.08 | 0.005 | 1.43 | channel |
-| fold sinks' drain voltage over saturation (mV) | at least 50 | 84 | 102 | 55 | front_op |
-| phase margin of the preamp loop (deg) | at least 45 | 81.0 | 77.5 | 84.1 | preamp_loop |
-| phase margin of the gm2 loop (deg) | at least 45 | 82.6 | 81.8 | 84.9 | shaper_loop |
-| phase margin of the preamp loop, drawn blocks alone (deg) | at least 45 | 81.3 | 77.9 | 84.8 | preamp_loop, sikel_core |
-| phase margin of the gm2 loop, drawn blocks alone (deg) | at least 45 | 74.5 | 71.2 | 79.2 | shaper_loop, sikel_core |
+| baseline at READY against its final value (mV) | at most 2 | 0.64 | 0.31 | 0.16 | channel |
+| active power (mW) | at most 1.8 at tt | 1.71 | 1.18 | 2.45 | channel |
+| supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.08 | 0.005 | 1.41 | channel |
+| fold sinks' drain voltage over saturation (mV) | at least 50 | 78 | 93 | 60 | front_op |
+| phase margin of the preamp loop (deg) | at least 45 | 74.5 | 68.3 | 79.0 | preamp_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 83.2 | 82.9 | 84.6 | shaper_loop |
+| phase margin of the preamp loop, drawn blocks alone (deg) | at least 45 | 76.5 | 71.0 | 81.0 | preamp_loop, sikel_core |
+| phase margin of the gm2 loop, drawn blocks alone (deg) | at least 45 | 75.7 | 73.4 | 79.6 | shaper_loop, sikel_core |
 
 The limits are the specification's, except the small pulse's peaking time, the linearity, the output
 baseline, the postamp's gain and the fold sinks' margin, which are the project's own. Every figure comes
 from `signoff run` in the clean-clone CI run of this release: the phase margins of the drawn blocks alone
 from signoff/sikel_core.toml, the rest from signoff/sikel_strip.toml, where the power at slow_cold and
 fast_hot, the power-down current at tt and slow_cold and the delta ENC are printed by their benches
-without a row. Every row is met. The active power follows the preamp's tail, which rises with
-temperature, and the supply, so the hot corner draws 2.49 mW; the specification holds the power at tt
+without a row. Every row is met at these three corners; the peaking row is not at 85 C with slow
+transistors (Crossings, below). The active power follows the preamp's tail, which rises with
+temperature, and the supply, so the hot corner draws 2.45 mW; the specification holds the power at tt
 only.
 
 The output baseline depends on the trim code, because the shaper's offset follows the Rtc return: at
-fast_hot it runs from -44 mV at code 0 to -2 mV at code 7 (-4.2 mV at the best code, 6). Over mismatch
-it spreads by about 30 mV rms (33 mV over 30 samples at tt, doc/mismatch.md), so the chip's threshold
-DAC must cover about plus and minus 100 mV of offset beside the threshold.
+fast_hot it runs from -16 mV at code 0 to +5.5 mV at code 7 (+4.5 mV at the best code, 6). Over mismatch
+it spreads by about 23 to 30 mV rms (23 mV over 30 samples at tt, doc/mismatch.md), so the chip's
+threshold DAC must cover about plus and minus 80 mV of offset beside the threshold.
 
 ## Pulse shape and linearity
 
@@ -120,9 +121,9 @@ DAC must cover about plus and minus 100 mV of offset beside the threshold.
 
 ![pulses of 2,500 to 50,000 electrons at tt](datasheet_pulse_charges.png)
 
-The gain per 1000 electrons rises by 0.8 to 1.6 % from 2,500 to 25,000 electrons, because the follower
+The gain per 1000 electrons rises by 0.6 to 0.7 % from 2,500 to 25,000 electrons, because the follower
 speeds up with its current. At 50,000 electrons the postamp's soft compression takes it back down, most
-at fast_hot (-1.9 %), so the gain stays within 2 % from 2,500 to 50,000 electrons at every corner.
+at fast_hot (-1.2 %), so the gain stays within 2 % from 2,500 to 50,000 electrons at every corner.
 
 ## Noise
 
@@ -131,14 +132,14 @@ at fast_hot (-1.9 %), so the gain stays within 2 % from 2,500 to 50,000 electron
 ![ENC against strip capacitance](datasheet_enc_cstrip.png)
 
 ENC is the rms of V(OUTP) - V(OUTN) from .noise over 1 kHz to 1 GHz, divided by the gain of a
-2,500-electron pulse. The preamp contributes 63 to 65 % of the noise power (MNS1 alone 16 to 21 %, the
-pair 12 to 16 %, the tail 6 to 9 %), the shaper 28 to 32 % (mostly gm3's pair and its loads), the
-protection resistor 3 to 4 % and the postamp and discriminator under 2 %. doc/noise_budget.md
-(`make noise-budget`) gives the split by device and by band, the 1.56 pF at IN besides the strip and the
+2,500-electron pulse. The preamp contributes 64 to 66 % of the noise power (MNS1 alone 19 to 24 %, the
+pair 14 to 18 %, the tail with its degeneration 3 to 5 %), the shaper 26 to 31 % (mostly gm3's pair and
+its loads), the protection resistor 3 to 4 % and the postamp and discriminator 1 to 2.3 %. doc/noise_budget.md
+(`make noise-budget`) gives the split by device and by band, the 1.53 pF at IN besides the strip and the
 input devices' noise density. The noise of the clocked sequencer is not included, because it is quiet
 once READY is high. The figure with strip capacitance shows transistor points at tt, with the small
-pulse's peaking time, and the model's curve. The peaking time grows from 28.8 ns at 0 pF to 40.8 ns at
-20 pF through the input pole, so at tt the 36 ns limit holds up to just under 10 pF.
+pulse's peaking time, and the model's curve. The peaking time grows from 28.5 ns at 0 pF to 38.3 ns at
+20 pF through the input pole, so at tt the 36 ns limit holds up to about 14 pF.
 
 ![hit probability against threshold at tt](datasheet_threshold_scan.png)
 
@@ -162,8 +163,8 @@ releases the shaper, and HIT_EN and READY come 48 clocks after RUN.
 
 When RUN releases the shaper and the preamp's filters, the output swings by up to 0.7 V for about
 0.1 us (the plot above, near 1.7 us) and settles well before READY; HIT is held low until then. PD high
-clears every output at once, and a PD pulse of any length restarts the sequence from the beginning. After a power-down of 1 us the baseline at READY lies within 1.11 mV of its final value at
-every corner, and after a power-down of only 0.3 us it lies 1.02 mV off the awake point at tt (special case). The
+clears every output at once, and a PD pulse of any length restarts the sequence from the beginning. After a power-down of 1 us the baseline at READY lies within 0.64 mV of its final value at
+every corner, and after a power-down of only 0.3 us it lies 0.62 mV off the awake point at tt (special case). The
 sequencer's own testbench (11,328 checked cycles, no failures, no unknown output after reset) and its routed layout on the kit's standard cells (no DRC
 violation, setup slack 4.10 ns and hold slack 0.082 ns at the slow and fast corners with a 5 % derate)
 are in the sign-off run.
@@ -178,30 +179,33 @@ transistors at the same corner and code (the CI run of this release).
 
 | model against transistors | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| peak error, 25,000 e (%) | at most 5 | 2.33 | 2.27 | 2.13 |
-| peaking time, model / transistors (ns) | | 32.2 / 31.9 | 31.7 / 31.5 | 33.5 / 33.0 |
-| ENC at 5 pF, model / transistors (e) | | 864 / 846 | 818 / 803 | 914 / 893 |
+| peak error, 25,000 e (%) | at most 5 | 2.16 | 1.97 | 1.90 |
+| peaking time, model / transistors (ns) | | 31.1 / 30.6 | 30.4 / 30.0 | 32.5 / 31.8 |
+| ENC at 5 pF, model / transistors (e) | | 880 / 864 | 838 / 828 | 926 / 906 |
 
 The model's long records (linearity to 100,000 electrons, ENC against strip capacitance, pile-up at 1
 and 2 MHz, threshold scans at each corner) are in doc/model_records.md.
 
 ## Crossings, mismatch and special cases
 
-At the crossings of the ranges (doc/crossings.md) both loops keep more than 77 degrees of phase margin,
-ENC stays under 1000 e (968 e at ss, -20 C with bcs passives) and the channel wakes and hits everywhere.
-The peaking time reaches 39.0 ns at ff, 85 C with wcs passives, past the 36 ns limit, because the
-capacitors' spread moves every time constant. At ff, 1.14 V, 85 C the postamp compresses a
-50,000-electron pulse by 6 % and the output baseline reaches -10.4 mV. Over 30 mismatch samples at tt
-(doc/mismatch.md) every row of the specification holds, the output baseline spreads by 33 mV rms and
-the active power by 2.6 % (1.61 to 1.79 mW). The special cases (doc/special_cases.md) behave as
-expected, and a 1,000,000-electron pulse recovers within 2 mV in 1.2, 1.2 and 1.7 us at tt, slow_cold
+At the crossings of the ranges (doc/crossings.md) both loops keep more than 68 degrees of phase margin,
+ENC stays under 1000 e (995 e at ss, -20 C with bcs passives, the fastest point) and the channel wakes
+and hits everywhere. The peaking row fails at 85 C with slow transistors: with wcs passives the 25,000 e
+pulse peaks at 37.8 ns at 1.14 V and 36.6 ns at 1.26 V with ss transistors, and at 37.6 ns at 1.26 V with
+ff transistors, past the 36 ns limit; with typical transistors at 85 C it peaks at 34.3 to 35.2 ns and
+meets it (sign-off run). The spread between these points and the fastest crossing comes from
+temperature and passives together, and a faster shaper would lose the ENC row there. At ff, 1.14 V,
+85 C the postamp compresses a 50,000-electron pulse by 3.9 %. Over 30 mismatch samples at tt
+(doc/mismatch.md) every row of the specification holds, the output baseline spreads by 23 mV rms and
+the active power by 2.4 % (1.62 to 1.78 mW). The special cases (doc/special_cases.md) behave as
+expected, and a 1,000,000-electron pulse recovers within 2 mV in 1.1, 1.0 and 1.2 us at tt, slow_cold
 and fast_hot.
 
 ## Drawn core
 
 ![drawn preamp](layout_preamp.png) ![drawn shaper](layout_shaper.png)
 
-The preamp (231 x 215 um) and the shaper (156 x 125 um) are drawn by layout/core.py from the kit's PCells
+The preamp (228 x 242 um) and the shaper (156 x 123 um) are drawn by layout/core.py from the kit's PCells
 with a common-centroid input pair and matched fold, mirror and transconductor pairs. Both pass the kit's
 DRC and match their schematics.
 

@@ -402,3 +402,64 @@ So the specification's rows hold for loads near 250 fF and not for 100 or 500 fF
 would take postamp loads of about 8 kohm and about three times the postamp's 62 uA tail for the same
 gain, some 0.15 mW more than the 0.10 mW left under the 1.8 mW row at tt. It stays open in signoff/pending, and the
 datasheet gives the load as an operating condition.
+
+## The channel peaked late at 85 C
+
+The peaking_hot row runs the pulse bench at 85 C with typical and slow transistors at both ends of the
+supply. Before any change it failed on the drawn core: 37.7 and 35.8 ns at tt with 1.14 and 1.26 V, 41.0
+and 38.5 ns at ss with wcs passives (sign-off simulation of the row, extracted core). The sign-off corners
+pair 85 C only with ff transistors and bcs passives, which hid it.
+
+Heating each block alone from 27 to 85 C at tt adds 4.8 ns, 3.0 of it in the shaper (Cf over gm3, C1 with
+gm4) and 1.2 in the preamp's input pole. But the temperature is not what sets the row: ss with wcs
+passives at 1.14 V and fast_hot (ff, bcs, 1.26 V) are both at 85 C, and their ratio of peaking times
+was 1.24. Starting from fast_hot on the schematic, wcs resistors add 2.7 ns (postamp rppd 1.5, preamp
+and shaper rhigh 1.0 and 0.9, preamp rppd -0.4), wcs capacitors 2.9 ns, 1.14 V instead of 1.26 V 1.7 ns
+(2.3 at ss) and ss transistors 0.5 ns. At ss and 1.14 V the preamp alone lost 3.3 ns: its fold sources
+MP4 entered triode, the follower's mirror MNWB carried 2.3 uA against 3.0 uA at fast_hot, and the tail
+MPT lost current to its own output conductance; in the shaper, M2A left saturation. The other side of the
+window is ENC at the fast points: at fast_hot it rises about 3.8 % for each ns that fast_hot is made
+faster, and the crossings (below) found a second such point.
+
+Three attempts, on the schematic (peaking of the 25,000 e pulse in ns at tt, slow_cold, tt at 85 C and
+1.14 V, ss at 85 C and 1.14 V, ss at 85 C and 1.26 V, fast_hot; ENC at fast_hot in e):
+
+| attempt | change | peaking (ns) | ENC |
+|---|---|---|---|
+| before | | 31.6, 31.0, 37.6, 40.6, 38.3, 32.9 | 907 |
+| 1 | MNF 12 um in three fingers; the fold, follower and sink degeneration resistors shorter; VREF 16 % lower; MNCB 1.2 um | 30.2, 29.8, 35.1, 37.7, 36.3, 31.3 | 950 |
+| 2 | 1, with the shaper biased from the bias block's Widlar current, so that gm3 and gm4 hold over temperature | 30.1, 30.6, 34.1, 37.3, 35.7, 29.9 | 1013 |
+| 3 | 1, with the follower's mirror on a finger of MNIB behind a cascode MNWC, P2A and P2B 8 um, the shaper's bias 12 % higher and R3A, R3B shortened to match, and the postamp's bleed devices wider | 29.4, 28.6, 33.9, 36.3, 35.1, 30.7 | 967 |
+
+Holding gm over temperature (attempt 2) is what the row seems to ask for, but the Widlar current carries
+the rppd spread and rises at fast_hot, so fast_hot ran faster and its ENC passed the row, while ss at
+1.14 V gained only 0.4 ns. It was dropped. Attempt 3 narrows the spread instead: the follower's current
+now follows the input branch, and the fold sources keep saturation at ss and 1.14 V. On the way the tail
+MPT, MPREF and MPCB got rppd source degeneration, which cut MPT's share of the noise power from 5.2 to
+1.9 % (ENC at fast_hot 950 to 935 e), and two side effects were mended: the higher shaper bias made the
+shaper expand at slow_cold (R3A and R3B shortened from 71.4 to 63.75 um), and at fast_hot the postamp's
+bleed devices PB1 and PB2 reached triode at 0.19 V of swing (now 72 um in 36 fingers). Making the preamp's
+Widlar resistors rppd for their smaller spread was tried and dropped: it added 0.12 mW.
+
+The crossings run of attempt 3 on the drawn core then showed the price at the fast end: ss at -20 C with
+bcs passives peaked at 24.8 ns and its ENC rose from 968 to 1035 e, past the row. Every device rose alike
+from slow_cold to that crossing (MNS1 420 to 503 e, the protection resistor 178 to 211 e), so it is the
+shaper's bandwidth, not one device. A Widlar current cannot slow that crossing against ss at 85 C either:
+on rppd it falls by 16 % from 27 to -20 C, but bcs raises it by 11 %. The shaper's bias went back to
+10 uA (MP2 8 um): 994 e at 25.5 ns at that crossing, and ss at 85 C and 1.14 V from 36.7 to 37.6 ns
+(scratch runs of the drawn core). The
+shaper's gain rose by 6 % with it, and the postamp compressed a 50,000 e pulse by 2.1 % at fast_hot, past
+the project's 2 %. The differential output cancels the even-order part (OUTP fell 4.4 % on its bleed,
+OUTN not at all), so the rest is the pair's: RS1 and RS2 went from 2.2 to 3.0 um (1.1 kohm), for 1.2 %
+(scratch runs at fast_hot; lowering the output's common mode instead moved the compression to the
+cascodes K1 and K2). The postamp's gain fell to 7.72, 7.44 and 7.79 at tt, slow_cold and fast_hot, from
+8.68, 8.62 and 8.45.
+
+On the drawn core (sign-off runs of this release and of the one before) the 25,000 e pulse peaks at
+30.6, 30.0 and 31.8 ns at tt, slow_cold and fast_hot (31.9, 31.5 and 33.0 before), and at 85 C at 35.2
+and 34.3 ns with tt at 1.14 and 1.26 V and 37.8 and 36.6 ns with ss and wcs passives (37.7, 35.8, 41.0
+and 38.5 before). ENC is 864, 828 and 906 e (846, 803 and 893), 995 e at the fastest crossing (968), the
+gain 6.53, 5.40 and 7.88 mV per 1000 e (7.33, 6.31 and 8.45), and the active power at tt 1.71 mW (1.70).
+The peaking row still misses at ss and 85 C, by 1.8 ns at 1.14 V and 0.6 ns at 1.26 V, and stays in
+signoff/pending: between that point and the fastest crossing the peaking time spreads by 1.48 times, and
+the ENC row at the one and the peaking row at the other leave room for 1.41.

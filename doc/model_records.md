@@ -19,7 +19,7 @@ below come from the bench model_records, which no row reads:
     signoff sim signoff/sikel_strip.toml model_records --corner tt,slow_cold,fast_hot -j 2
 
 It was run on the drawn preamp and shaper with the schematic postamp, discriminator and bias of this
-release (the current-reuse preamp, the postamp at a gain near 8.6). The run passed at every corner.
+release (the current-reuse preamp, the postamp at a gain near 7.7). The run passed at every corner.
 
 ## Model against transistors
 
@@ -29,18 +29,18 @@ figures beside it).
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | trim code | 3 | 2 | 6 |
-| model peak at 25,000 e (mV) | 179.0 | 154.2 | 206.6 |
-| transistor peak (mV) | 183.2 | 157.8 | 211.1 |
-| peak error (%) | -2.33 | -2.27 | -2.13 |
-| model peaking time (ns) | 32.2 | 31.7 | 33.5 |
-| transistor peaking time (ns) | 31.9 | 31.5 | 33.0 |
-| model tail (%) | +0.46 | -0.82 | -0.55 |
-| transistor tail (%) | -0.28 | -1.60 | -0.62 |
-| model ENC at 5 pF (e) | 864 | 818 | 914 |
-| transistor ENC at 5 pF (e) | 846 | 803 | 893 |
+| model peak at 25,000 e (mV) | 159.8 | 132.2 | 193.3 |
+| transistor peak (mV) | 163.3 | 134.9 | 197.1 |
+| peak error (%) | -2.16 | -1.97 | -1.90 |
+| model peaking time (ns) | 31.1 | 30.4 | 32.5 |
+| transistor peaking time (ns) | 30.6 | 30.0 | 31.8 |
+| model tail (%) | +0.38 | -0.81 | -0.66 |
+| transistor tail (%) | -0.35 | -1.69 | -0.70 |
+| model ENC at 5 pF (e) | 880 | 838 | 926 |
+| transistor ENC at 5 pF (e) | 864 | 828 | 906 |
 
-Without its large-signal curves the model's 25,000-electron peak would be the linear one, 178.3, 153.1 and
-206.0 mV. With the shaper's swing halved the front end hardly expands any more, so the curves are worth
+Without its large-signal curves the model's 25,000-electron peak would be the linear one, 160.0, 132.6 and
+192.8 mV. With the shaper's swing halved the front end hardly expands any more, so the curves are worth
 under 1 % at 25,000 electrons; they still matter at the larger charges below.
 
 ## Linearity
@@ -50,15 +50,15 @@ the sign-off run of this release are given for comparison.
 
 | electrons | tt | slow_cold | fast_hot | tt, pulse bench | slow_cold, pulse bench | fast_hot, pulse bench |
 |---|---|---|---|---|---|---|
-| 2,500 | -1.19 | -1.44 | -1.11 | -1.22 | -1.58 | -0.80 |
-| 5,000 | -1.04 | -1.26 | -0.96 | -1.06 | -1.37 | -0.68 |
-| 10,000 | -0.75 | -0.91 | -0.67 | -0.76 | -0.99 | -0.46 |
-| 50,000 | +0.61 | +1.16 | -1.16 | +0.00 | +0.82 | -1.92 |
-| 75,000 | -2.06 | +2.18 | -11.02 | | | |
-| 100,000 | -12.21 | -0.15 | -25.68 | | | |
+| 2,500 | -0.79 | -0.67 | -1.12 | -0.68 | -0.68 | -0.61 |
+| 5,000 | -0.71 | -0.60 | -0.99 | -0.61 | -0.61 | -0.53 |
+| 10,000 | -0.53 | -0.45 | -0.73 | -0.46 | -0.47 | -0.37 |
+| 50,000 | +0.76 | +0.83 | -0.05 | +0.09 | +0.49 | -1.17 |
+| 75,000 | +0.08 | +1.76 | -7.38 | | | |
+| 100,000 | -6.01 | +1.63 | -21.03 | | | |
 
 Up to 50,000 electrons the model follows the pulse bench within about one percentage point. The model
-puts gm3's saturation at 951, 944 and 956 nA, so gm3 no longer steers fully before 100,000 electrons.
+puts gm3's saturation at 958, 945 and 967 nA, so gm3 no longer steers fully before 100,000 electrons.
 Past 50,000 electrons the postamp's DC curve bends the gain down, hardest at fast_hot, where the
 channel's gain is highest. From 50,000 electrons up the follower carries more
 than the 300 nA of its runs and Tin is held at its last value, so the 75,000 and 100,000-electron
@@ -70,23 +70,23 @@ ENC in electrons rms, by the 2,500-electron gain at each capacitance.
 
 | strip (pF) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 0 | 564 | 518 | 620 |
-| 2.5 | 688 | 641 | 741 |
-| 5 | 864 | 818 | 914 |
-| 7.5 | 1044 | 996 | 1092 |
-| 10 | 1216 | 1165 | 1264 |
-| 15 | 1533 | 1475 | 1584 |
-| 20 | 1821 | 1755 | 1878 |
+| 0 | 579 | 534 | 637 |
+| 2.5 | 700 | 654 | 754 |
+| 5 | 880 | 838 | 926 |
+| 7.5 | 1067 | 1029 | 1105 |
+| 10 | 1248 | 1215 | 1279 |
+| 15 | 1582 | 1557 | 1602 |
+| 20 | 1883 | 1865 | 1895 |
 
 ## Pile-up
 
 A regular train of 25,000-electron pulses, 10 us long, read at its last pulse: the baseline just before it
-and its peak, both against the quiet baseline, in mV. A single pulse peaks at 179.0, 154.2 and 206.6 mV.
+and its peak, both against the quiet baseline, in mV. A single pulse peaks at 159.8, 132.2 and 193.3 mV.
 
 | rate | tt baseline | tt peak | slow_cold baseline | slow_cold peak | fast_hot baseline | fast_hot peak |
 |---|---|---|---|---|---|---|
-| 1 MHz | 0.02 | 179.0 | -0.01 | 154.2 | 0.01 | 206.7 |
-| 2 MHz | 0.30 | 179.6 | -0.18 | 154.4 | 0.14 | 207.3 |
+| 1 MHz | 0.02 | 159.8 | -0.01 | 132.2 | 0.01 | 193.4 |
+| 2 MHz | 0.26 | 160.3 | -0.14 | 132.3 | 0.10 | 194.0 |
 
 The shaper passes the strip's charge at DC, but with the 200 ns pole cancelled each pulse is over within
 about 300 ns. Only the residual tail piles up, so the baseline moves by under 1 mV. The model has no
@@ -100,12 +100,12 @@ sampling error.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 50 % point (e) | 4999 | 5001 | 4998 |
-| width (e) | 857 | 810 | 906 |
-| model ENC (e) | 864 | 818 | 914 |
-| output rms (mV) | 6.08 | 4.94 | 7.42 |
+| 50 % point (e) | 4996 | 4995 | 4998 |
+| width (e) | 872 | 830 | 918 |
+| model ENC (e) | 880 | 838 | 926 |
+| output rms (mV) | 5.58 | 4.40 | 7.08 |
 
-The pulse-height spectra of the same run give means of 17.6, 35.4, 71.0 and 179.0 mV for 2,500, 5,000,
+The pulse-height spectra of the same run give means of 15.8, 31.7, 63.5 and 159.8 mV for 2,500, 5,000,
 10,000 and 25,000 electrons at tt, each with the output rms as its width.
 
 ## Limits of the model

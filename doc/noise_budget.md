@@ -12,11 +12,11 @@ strip is 5 pF.
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | trim code chosen by the tail | 3 | 2 | 6 |
-| gain of the 2,500-electron strip pulse (mV per 1000 e) | 7.24 | 6.21 | 8.38 |
-| its peaking time from the start of the current (ns) | 32.7 | 32.3 | 33.7 |
-| ENC by the strip pulse's gain, the enc row (e rms) | 846 | 803 | 893 |
-| ENC by the gain of a 2,500-electron delta of 1 ns (e rms) | 665 | 620 | 724 |
-| ENC from the integrated output spectrum, strip pulse's gain (e rms) | 848 | 805 | 895 |
+| gain of the 2,500-electron strip pulse (mV per 1000 e) | 6.49 | 5.36 | 7.83 |
+| its peaking time from the start of the current (ns) | 31.2 | 30.5 | 32.4 |
+| ENC by the strip pulse's gain, the enc row (e rms) | 864 | 828 | 906 |
+| ENC by the gain of a 2,500-electron delta of 1 ns (e rms) | 647 | 602 | 705 |
+| ENC from the integrated output spectrum, strip pulse's gain (e rms) | 866 | 831 | 909 |
 
 The enc row divides the integrated noise by the strip pulse's gain. The field often quotes ENC
 against a delta of charge, and the row of the 1 ns delta stands beside it. It is the kinder figure,
@@ -27,23 +27,23 @@ because the strip pulse's 2,500 electrons arrive over its first 21 ns, against a
 
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 1 kHz to 100 kHz | 45 (0.3 %) | 48 (0.4 %) | 42 (0.2 %) |
-| 100 kHz to 1 MHz | 59 (0.5 %) | 60 (0.6 %) | 61 (0.5 %) |
-| 1 MHz to 10 MHz | 358 (17.8 %) | 329 (16.7 %) | 411 (21.1 %) |
-| 10 MHz to 100 MHz | 764 (81.1 %) | 729 (82.0 %) | 790 (77.9 %) |
-| 100 MHz to 1 GHz | 46 (0.3 %) | 45 (0.3 %) | 45 (0.3 %) |
+| 1 kHz to 100 kHz | 45 (0.3 %) | 49 (0.3 %) | 42 (0.2 %) |
+| 100 kHz to 1 MHz | 60 (0.5 %) | 62 (0.6 %) | 62 (0.5 %) |
+| 1 MHz to 10 MHz | 357 (17.0 %) | 329 (15.7 %) | 410 (20.4 %) |
+| 10 MHz to 100 MHz | 784 (81.9 %) | 756 (83.0 %) | 806 (78.6 %) |
+| 100 MHz to 1 GHz | 54 (0.4 %) | 56 (0.5 %) | 52 (0.3 %) |
 
 ## ENC by block (e rms, share)
 
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| protection | 159 (3.5 %) | 157 (3.8 %) | 156 (3.0 %) |
-| preamp | 679 (64.1 %) | 649 (65.0 %) | 712 (63.2 %) |
-| shaper | 466 (30.1 %) | 429 (28.4 %) | 507 (32.0 %) |
-| postamp | 98 (1.3 %) | 108 (1.8 %) | 87 (1.0 %) |
-| discriminator | 20 (0.1 %) | 21 (0.1 %) | 20 (0.1 %) |
-| bias | 78 (0.8 %) | 77 (0.9 %) | 77 (0.7 %) |
-| bench | 12 (0.0 %) | 11 (0.0 %) | 12 (0.0 %) |
+| protection | 170 (3.8 %) | 171 (4.2 %) | 165 (3.3 %) |
+| preamp | 700 (65.3 %) | 676 (66.2 %) | 728 (64.2 %) |
+| shaper | 460 (28.2 %) | 425 (26.2 %) | 502 (30.6 %) |
+| postamp | 107 (1.5 %) | 122 (2.2 %) | 92 (1.0 %) |
+| discriminator | 22 (0.1 %) | 24 (0.1 %) | 21 (0.1 %) |
+| bias | 86 (1.0 %) | 88 (1.1 %) | 83 (0.8 %) |
+| bench | 10 (0.0 %) | 10 (0.0 %) | 10 (0.0 %) |
 
 ## ENC by device (e rms, share)
 
@@ -53,28 +53,29 @@ corner has its own row.
 
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| preamp MNS1 | 371 (19.1 %) | 370 (21.1 %) | 362 (16.4 %) |
-| preamp MP1 | 253 (8.9 %) | 255 (10.1 %) | 246 (7.5 %) |
-| preamp MPT | 233 (7.5 %) | 234 (8.5 %) | 226 (6.4 %) |
-| shaper M3A | 217 (6.5 %) | 205 (6.5 %) | 222 (6.2 %) |
-| shaper M3B | 206 (5.9 %) | 199 (6.1 %) | 209 (5.4 %) |
-| preamp MP2 | 195 (5.3 %) | 196 (5.9 %) | 190 (4.5 %) |
-| preamp MNF | 175 (4.2 %) | 152 (3.6 %) | 196 (4.8 %) |
-| shaper R3B | 172 (4.1 %) | 147 (3.3 %) | 195 (4.7 %) |
-| preamp MPFS | 163 (3.7 %) | 151 (3.5 %) | 174 (3.8 %) |
-| protection R1 | 159 (3.5 %) | 157 (3.8 %) | 156 (3.0 %) |
-| preamp MNC1 | 140 (2.7 %) | 121 (2.3 %) | 155 (3.0 %) |
-| shaper R3A | 135 (2.5 %) | 103 (1.6 %) | 166 (3.4 %) |
-| preamp RPFS | 121 (2.0 %) | 96 (1.4 %) | 153 (2.9 %) |
-| preamp RNFS | 116 (1.9 %) | 94 (1.4 %) | 145 (2.6 %) |
-| preamp RD4 | 114 (1.8 %) | 107 (1.8 %) | 118 (1.7 %) |
-| shaper M3T | 107 (1.6 %) | 111 (1.9 %) | 98 (1.2 %) |
-| preamp RFP | 100 (1.4 %) | 74 (0.8 %) | 139 (2.4 %) |
-| shaper P3B | 100 (1.4 %) | 71 (0.8 %) | 143 (2.6 %) |
-| preamp MNFS | 86 (1.0 %) | 81 (1.0 %) | 94 (1.1 %) |
-| preamp RBG | 83 (1.0 %) | 64 (0.6 %) | 112 (1.6 %) |
-| shaper P3A | 70 (0.7 %) | 41 (0.3 %) | 116 (1.7 %) |
-| the other 298 devices together | 308 (13.2 %) | 299 (13.8 %) | 324 (13.1 %) |
+| preamp MNS1 | 402 (21.5 %) | 404 (23.6 %) | 393 (18.7 %) |
+| preamp MP1 | 270 (9.7 %) | 274 (10.9 %) | 263 (8.3 %) |
+| preamp MP2 | 216 (6.2 %) | 219 (7.0 %) | 211 (5.4 %) |
+| shaper M3A | 211 (5.9 %) | 202 (5.9 %) | 213 (5.5 %) |
+| shaper M3B | 202 (5.4 %) | 196 (5.6 %) | 205 (5.1 %) |
+| shaper R3B | 172 (3.9 %) | 148 (3.2 %) | 193 (4.5 %) |
+| protection R1 | 170 (3.8 %) | 171 (4.2 %) | 165 (3.3 %) |
+| preamp MPFS | 154 (3.2 %) | 141 (2.9 %) | 168 (3.4 %) |
+| preamp MNF | 153 (3.1 %) | 132 (2.5 %) | 171 (3.5 %) |
+| preamp MNC1 | 148 (2.9 %) | 129 (2.4 %) | 161 (3.1 %) |
+| preamp RNFS | 146 (2.9 %) | 122 (2.1 %) | 177 (3.8 %) |
+| preamp MPT | 141 (2.7 %) | 147 (3.1 %) | 135 (2.2 %) |
+| shaper R3A | 139 (2.6 %) | 108 (1.7 %) | 167 (3.4 %) |
+| preamp RPFS | 132 (2.3 %) | 107 (1.7 %) | 163 (3.2 %) |
+| preamp RD4 | 131 (2.3 %) | 124 (2.2 %) | 135 (2.2 %) |
+| preamp MP4 | 116 (1.8 %) | 110 (1.7 %) | 119 (1.7 %) |
+| shaper P3B | 102 (1.4 %) | 73 (0.8 %) | 146 (2.6 %) |
+| preamp RTS | 101 (1.4 %) | 105 (1.6 %) | 97 (1.1 %) |
+| shaper M3T | 98 (1.3 %) | 104 (1.6 %) | 89 (0.9 %) |
+| preamp MNFS | 91 (1.1 %) | 83 (1.0 %) | 108 (1.4 %) |
+| preamp RBG | 85 (1.0 %) | 66 (0.6 %) | 114 (1.6 %) |
+| shaper P3A | 75 (0.7 %) | 45 (0.3 %) | 122 (1.8 %) |
+| the other 304 devices together | 310 (12.8 %) | 304 (13.4 %) | 329 (13.1 %) |
 
 ## Capacitance at IN besides the strip (pF)
 
@@ -83,9 +84,9 @@ the input devices' series noise sees beside the strip's 5 pF.
 
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| IN's side: PAD, the protection and its clamps, the follower's source, switches, wiring | 0.126 | 0.134 | 0.118 |
-| SENSE's side: the input pair's gates, and CC to MNS1's gate | 1.433 | 1.421 | 1.441 |
-| at IN besides the strip, in all | 1.559 | 1.555 | 1.559 |
+| IN's side: PAD, the protection and its clamps, the follower's source, switches, wiring | 0.125 | 0.134 | 0.115 |
+| SENSE's side: the input pair's gates, and CC to MNS1's gate | 1.408 | 1.402 | 1.419 |
+| at IN besides the strip, in all | 1.533 | 1.536 | 1.534 |
 
 ## Series noise density of the input devices (nV/rtHz)
 
@@ -96,12 +97,12 @@ devices' whole contribution written as a series source.
 
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| pair at 1 MHz | 1.22 | 1.15 | 1.33 |
-| pair at 10 MHz | 0.68 | 0.66 | 0.71 |
-| pair at 30 MHz | 0.62 | 0.61 | 0.64 |
-| input devices at 1 MHz | 1.90 | 1.78 | 2.06 |
-| input devices at 10 MHz | 1.04 | 1.01 | 1.09 |
-| input devices at 30 MHz | 0.95 | 0.93 | 0.98 |
+| pair at 1 MHz | 1.24 | 1.16 | 1.35 |
+| pair at 10 MHz | 0.69 | 0.67 | 0.72 |
+| pair at 30 MHz | 0.63 | 0.61 | 0.66 |
+| input devices at 1 MHz | 1.93 | 1.80 | 2.09 |
+| input devices at 10 MHz | 1.06 | 1.02 | 1.12 |
+| input devices at 30 MHz | 0.97 | 0.94 | 1.02 |
 
 ## The fold sinks' margin over saturation (mV)
 
@@ -110,5 +111,5 @@ project's fold_sink_margin row holds it at 50 mV or more.
 
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| MNS1 | 102 | 113 | 84 |
-| MNS2 | 84 | 102 | 55 |
+| MNS1 | 80 | 93 | 68 |
+| MNS2 | 78 | 93 | 60 |
