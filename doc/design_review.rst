@@ -313,6 +313,12 @@ capital letters.
      - minor
      - It takes the pulse's own maximum, within 1 us of its start.
      - ``make special``.
+   * - V9
+     - The documents never said that a pulse of N electrons carries 10 N in all; read as whole
+       charges, they promise ten times the signal.
+     - moderate
+     - The datasheet's operating conditions define the strip signal.
+     - ``doc/datasheet.md``, ``README.md``.
 
 The noise-closure plan was then reviewed once by reading and calculation. N1 to N5 are its findings, each
 fixed in the plan before any of its levers was tried.

@@ -26,7 +26,10 @@ three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20
 fast_hot (ff, 1.26 V, 85 C, passives bcs). The preamp and the shaper are simulated as extracted from
 their drawn layout (layout/core.py, Magic, capacitance only, with each device's fingers merged by
 layout/merge.py); protection, postamp, discriminator and bias are schematics. The model's figure is
-marked as such. The datasheet (doc/datasheet.md) has the same figures with their plots.
+marked as such. The datasheet (doc/datasheet.md) has the same figures with their plots. Charges in
+electrons are signal charges as the datasheet defines them: a pulse of N electrons carries 10 N
+electrons in all, N of them in its first 21 ns; per electron of the whole strip charge the gain is a
+tenth.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|

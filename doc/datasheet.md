@@ -49,6 +49,7 @@ the corners' noise.
 | supply | 1.14 to 1.26 V |
 | temperature | -20 to 85 C |
 | strip capacitance | 5 pF (characterised from 0 to 20 pF) |
+| strip signal | exponential current, 200 ns; a pulse of N electrons carries 10 N electrons in all, N of them in its first 21 ns (the signal charge of Krummenacher, Enz and Bellazzini, "A multi-channel integrated circuit for the readout of a microstrip gas chamber", section 2.3) |
 | strip leakage | up to 10 nA either way |
 | load on OUTP and OUTN | 250 fF each, to ground |
 | clock | 40 MHz |
@@ -71,7 +72,8 @@ fast_hot; the chip must load the outputs with about 250 fF, or buffer them.
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives) and fast_hot (ff, 1.26 V,
 85 C, bcs passives). Every figure comes from the transistors, with the preamp and shaper extracted from
 their layout and the other blocks as schematics, at the best trim code of each corner, in the run named
-in the last column. The model's agreement is in its own section.
+in the last column. The model's agreement is in its own section. Charges in electrons are signal charges
+as defined above; per electron of the whole strip charge the gain is a tenth.
 
 | characteristic | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
@@ -86,7 +88,7 @@ in the last column. The model's agreement is in its own section.
 | postamp gain at 100 kHz | 7 to 9 | 7.72 | 7.44 | 7.79 | postamp_gain |
 | output noise, rms (mV) | | 5.60 | 4.44 | 7.10 | noise |
 | ENC at 5 pF (e rms) | at most 1000 | 864 | 828 | 906 | noise |
-| ENC at 5 pF against a 2,500 e delta of 1 ns (e rms) | | 647 | 602 | 705 | noise |
+| ENC at 5 pF against a 1 ns delta of 2,500 e in all (e rms) | | 647 | 602 | 705 | noise |
 | missed 10,000 e pulses, threshold at 5,000 e, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of noisy baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
 | output baseline over the 8 samples, standard deviation (mV) | | 28.9 | 29.8 | 28.2 | threshold |
@@ -132,14 +134,15 @@ at fast_hot (-1.2 %), so the gain stays within 2 % from 2,500 to 50,000 electron
 ![ENC against strip capacitance](datasheet_enc_cstrip.png)
 
 ENC is the rms of V(OUTP) - V(OUTN) from .noise over 1 kHz to 1 GHz, divided by the gain of a
-2,500-electron pulse. The preamp contributes 64 to 66 % of the noise power (MNS1 alone 19 to 24 %, the
-pair 14 to 18 %, the tail with its degeneration 3 to 5 %), the shaper 26 to 31 % (mostly gm3's pair and
-its loads), the protection resistor 3 to 4 % and the postamp and discriminator 1 to 2.3 %. doc/noise_budget.md
-(`make noise-budget`) gives the split by device and by band, the 1.53 pF at IN besides the strip and the
-input devices' noise density. The noise of the clocked sequencer is not included, because it is quiet
-once READY is high. The figure with strip capacitance shows transistor points at tt, with the small
-pulse's peaking time, and the model's curve. The peaking time grows from 28.5 ns at 0 pF to 38.3 ns at
-20 pF through the input pole, so at tt the 36 ns limit holds up to about 14 pF.
+2,500-electron pulse, the strip pulse of 25,000 electrons in all. The preamp contributes 64 to 66 % of
+the noise power (MNS1 alone 19 to 24 %, the pair 14 to 18 %, the tail with its degeneration 3 to 5 %),
+the shaper 26 to 31 % (mostly gm3's pair and its loads), the protection resistor 3 to 4 % and the
+postamp and discriminator 1 to 2.3 %. doc/noise_budget.md (`make noise-budget`) gives the split by
+device and by band, the 1.53 pF at IN besides the strip and the input devices' noise density. The noise
+of the clocked sequencer is not included, because it is quiet once READY is high. The figure with strip
+capacitance shows transistor points at tt, with the small pulse's peaking time, and the model's curve.
+The peaking time grows from 28.5 ns at 0 pF to 38.3 ns at 20 pF through the input pole, so at tt the
+36 ns limit holds up to about 14 pF.
 
 ![hit probability against threshold at tt](datasheet_threshold_scan.png)
 
