@@ -529,4 +529,3 @@ C {lab_wire.sym} 4390 1240 0 1 {name=l66 sig_type=std_logic lab=S3A}
 C {lab_wire.sym} 4790 1240 0 0 {name=l67 sig_type=std_logic lab=S3B}
 C {lab_wire.sym} 4390 1385 0 0 {name=l68 sig_type=std_logic lab=X3}
 C {lab_wire.sym} 4590 1540 0 1 {name=l69 sig_type=std_logic lab=T3}
-

@@ -79,9 +79,9 @@ The ENC row closes because the preamp reuses its current: the gate of the fold s
 to IN, so above about 10 kHz MNS1 is an NMOS input device beside the PMOS pair, and the same current
 gives more transconductance (doc/design_notes.md). The postamp runs at a gain near 7.7 with the shaper's
 swing halved; that costs ENC and multiplies the shaper's offset, so the output offset spreads by 23 to
-30 mV rms over mismatch samples. doc/noise_budget.md splits the noise by device and by band.
-The stretch ENC of 700 e at tt is missed (864 e). What stays open (the peaking row at 85 C with slow transistors, a few crossings of the
-ranges and the output baseline under mismatch) is in `signoff/pending`.
+30 mV rms over mismatch samples. doc/noise_budget.md splits the noise by device and by band. The stretch
+ENC of 700 e at tt is missed (864 e). What stays open (the peaking row at 85 C with slow transistors, a
+few crossings of the ranges and the output baseline under mismatch) is in `signoff/pending`.
 
 The planted faults (C1 at a unit cell, Cf drawn at twice its area, READY one clock early, and dummy
 gates of the input pair in the layout) are each caught, by the tail, peaking, sequencer and LVS checks.

@@ -442,18 +442,17 @@ bleed devices PB1 and PB2 reached triode at 0.19 V of swing (now 72 um in 36 fin
 Widlar resistors rppd for their smaller spread was tried and dropped: it added 0.12 mW.
 
 The crossings run of attempt 3 on the drawn core then showed the price at the fast end: ss at -20 C with
-bcs passives peaked at 24.8 ns and its ENC rose from 968 to 1035 e, past the row. Every device rose alike
-from slow_cold to that crossing (MNS1 420 to 503 e, the protection resistor 178 to 211 e), so it is the
-shaper's bandwidth, not one device. A Widlar current cannot slow that crossing against ss at 85 C either:
-on rppd it falls by 16 % from 27 to -20 C, but bcs raises it by 11 %. The shaper's bias went back to
-10 uA (MP2 8 um): 994 e at 25.5 ns at that crossing, and ss at 85 C and 1.14 V from 36.7 to 37.6 ns
-(scratch runs of the drawn core). The
-shaper's gain rose by 6 % with it, and the postamp compressed a 50,000 e pulse by 2.1 % at fast_hot, past
-the project's 2 %. The differential output cancels the even-order part (OUTP fell 4.4 % on its bleed,
-OUTN not at all), so the rest is the pair's: RS1 and RS2 went from 2.2 to 3.0 um (1.1 kohm), for 1.2 %
-(scratch runs at fast_hot; lowering the output's common mode instead moved the compression to the
-cascodes K1 and K2). The postamp's gain fell to 7.72, 7.44 and 7.79 at tt, slow_cold and fast_hot, from
-8.68, 8.62 and 8.45.
+bcs passives peaked at 24.8 ns and its ENC rose from 968 to 1035 e, past the row. Every device rose
+alike from slow_cold to that crossing (MNS1 420 to 503 e, the protection resistor 178 to 211 e), so it
+is the shaper's bandwidth, not one device. A Widlar current cannot slow that crossing against ss at 85 C
+either: on rppd it falls by 16 % from 27 to -20 C, but bcs raises it by 11 %. The shaper's bias went
+back to 10 uA (MP2 8 um): 994 e at 25.5 ns at that crossing, and ss at 85 C and 1.14 V from 36.7 to 37.6
+ns (scratch runs of the drawn core). The shaper's gain rose by 6 % with it, and the postamp compressed a
+50,000 e pulse by 2.1 % at fast_hot, past the project's 2 %. The differential output cancels the
+even-order part (OUTP fell 4.4 % on its bleed, OUTN not at all), so the rest is the pair's: RS1 and RS2
+went from 2.2 to 3.0 um (1.1 kohm), for 1.2 % (scratch runs at fast_hot; lowering the output's common
+mode instead moved the compression to the cascodes K1 and K2). The postamp's gain fell to 7.72, 7.44 and
+7.79 at tt, slow_cold and fast_hot, from 8.68, 8.62 and 8.45.
 
 On the drawn core (sign-off runs of this release and of the one before) the 25,000 e pulse peaks at
 30.6, 30.0 and 31.8 ns at tt, slow_cold and fast_hot (31.9, 31.5 and 33.0 before), and at 85 C at 35.2
