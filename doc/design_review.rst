@@ -319,6 +319,12 @@ capital letters.
      - moderate
      - The datasheet's operating conditions define the strip signal.
      - ``doc/datasheet.md``, ``README.md``.
+   * - V10
+     - The preamp's MNP and MNL and the shaper's M2T had the middle of their diffusion more than 20 um
+       from a substrate tie (LU.b); the kit's deck asks only that each diffusion touch a tie's reach.
+     - moderate
+     - Each is drawn as two units with a tie between.
+     - ``tests/test_latchup.py`` (layout/latchup.py on both cells, and the tail drawn whole again).
 
 The noise-closure plan was then reviewed once by reading and calculation. N1 to N5 are its findings, each
 fixed in the plan before any of its levers was tried.

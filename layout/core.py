@@ -24,7 +24,7 @@ LABEL = (30, 25)
 GAP = 600  # between blocks in a row, nm
 APART = 2000  # at least, between the straps of two sensitive nets in neighbouring blocks
 WELL_GAP = 2500  # between n-wells on different nets, also between bands
-TAP_EVERY = 15000  # LU.a and LU.b: every diffusion within 20 um of a tie
+TAP_EVERY = 15000  # LU.a and LU.b: every diffusion within 20 um of a tie (layout/latchup.py), so split wide devices
 TRACK, TRACK_SPACE = 240, 360
 QUIET_SPACE = 800  # beside a track that carries a sensitive net
 SHIELD_FROM = 15000  # side by side for longer than this, two sensitive nets get a shield between
@@ -60,8 +60,8 @@ PLANS = {
               pair("XM4A", "XM4B"), "XM4T", pair("XK4A", "XK4B"), pair("XP4A", "XP4B"), "XSCP", "XSCN"]),
             (["XCREF", "XPE", "XPPB", "XPPBSW", "XPC", "XPS2", "XPR2", "XPF2", "XSRP", "XS0P", "XS1P", "XS2P",
               "XI0P", "XI1P", "XI2P", "XRVC", "XR1", "XR2", "XR3"],
-             ["XM2T", "XNE", "XMB", "XMBSW", "XMPB", "XNR2", "XGR2SW", "XNC", "XVCSW", "XSRN", "XS0N", "XS1N",
-              "XS2N", "XI0N", "XI1N", "XI2N"]),
+             [split("XM2T", 10), "XNE", "XMB", "XMBSW", "XMPB", "XNR2", "XGR2SW", "XNC", "XVCSW", "XSRN", "XS0N",
+              "XS1N", "XS2N", "XI0N", "XI1N", "XI2N"]),
         ],
     },
     "preamp": {
@@ -77,8 +77,9 @@ PLANS = {
              ["XCC", pair("XMNS1", "XMNS2", 8), "XMSGN", "XRBG"]),
             (["XCCB", "XCPC", "XCFP", "XCFPL", "XCFPF", "XCFNF", "XRFP", "XRFPF", "XRFNF", "XRFPL", "XRFCAS", "XRFPC",
               "XRPFS", "XRNFS", "XRPFD", "XRPFS2", "XRNFD", "XRB", "XRD3", "XRD4", "XRDL"],
-             ["XMNIB", "XMNP", "XRNP", "XRNQ", "XMSEP", "XMNL", "XRNL", "XRNLQ", "XMSELW", "XMNSK", "XRSK", "XRSKQ",
-              "XMSE1", "XMNCB", "XMSE3", "XMNWB", "XMNWC", "XMNFD", "XMSB4", "XMSE5", "XMSE6", "XMSBC", "XMSBP", "XMSEPC"]),
+             ["XMNIB", split("XMNP", 16), "XRNP", "XRNQ", "XMSEP", split("XMNL", 16), "XRNL", "XRNLQ", "XMSELW",
+              "XMNSK", "XRSK", "XRSKQ", "XMSE1", "XMNCB", "XMSE3", "XMNWB", "XMNWC", "XMNFD", "XMSB4", "XMSE5",
+              "XMSE6", "XMSBC", "XMSBP", "XMSEPC"]),
         ],
     },
 }

@@ -35,27 +35,27 @@ tenth.
 |---|---|---|---|---|---|
 | gain (mV per 1000 e, 25,000 e) | at least 4 | 6.53 | 5.40 | 7.88 | pulse |
 | peaking time from the start of the current (ns) | 18 to 36 | 30.6 | 30.0 | 31.8 | pulse |
-| the same at 85 C, with 1.14 / 1.26 V (ns) | 18 to 36 | 35.2 / 34.3 | **37.8** / **36.6** | | pulse |
-| peaking time of a 2,500 e pulse (ns) | 18 to 36 (project) | 31.2 | 30.5 | 32.4 | pulse |
-| tail 100 ns after the peak (%) | at most 8 | 0.35 | 1.69 | 0.70 | pulse |
+| the same at 85 C, with 1.14 / 1.26 V (ns) | 18 to 36 | 35.3 / 34.3 | **37.8** / **36.6** | | pulse |
+| peaking time of a 2,500 e pulse (ns) | 18 to 36 (project) | 31.2 | 30.6 | 32.4 | pulse |
+| tail 100 ns after the peak (%) | at most 8 | 0.33 | 1.67 | 0.67 | pulse |
 | gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 (project) | 0.7 | 0.7 | 1.2 | pulse |
 | output baseline at the best trim code (mV) | within 10 (project) | +1.8 | +3.0 | +4.5 | pulse |
-| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 864 | 828 | 906 | noise |
+| ENC at 5 pF, by the 2,500 e gain (e rms) | at most 1000 (700 stretch at tt) | 863 | 828 | 906 | noise |
 | postamp gain at 100 kHz in the channel | 7 to 9 (project) | 7.72 | 7.44 | 7.79 | postamp_gain |
 | fold sinks' drain voltage over saturation (mV) | at least 50 (project) | 78 | 93 | 60 | front_op |
 | missed 10,000 e pulses, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
-| output baseline over the 8 samples, standard deviation (mV) | | 28.9 | 29.8 | 28.2 | threshold |
+| output baseline over the 8 samples, standard deviation (mV) | | 24.4 | 23.8 | 23.9 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
 | baseline at READY against its final value (mV) | at most 2 | 0.64 | 0.31 | 0.16 | channel |
 | active power (mW) | at most 1.8 at tt | 1.71 | | | channel |
 | supply current in power-down (uA) | at most 2 at fast_hot (stretch) | | | 1.41 | channel |
 | hits for four 25,000 e pulses after wake-up | 4 | 4 | 4 | 4 | channel |
 | phase margin of the preamp loop (deg) | at least 45 | 74.5 | 68.3 | 79.0 | preamp_loop |
-| phase margin of the gm2 loop (deg) | at least 45 | 83.2 | 82.9 | 84.6 | shaper_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 83.3 | 83.0 | 84.6 | shaper_loop |
 | phase margin of the preamp loop, drawn preamp and shaper alone (deg) | at least 45 | 76.5 | 71.0 | 81.0 | preamp_loop, sikel_core |
-| phase margin of the gm2 loop, drawn preamp and shaper alone (deg) | at least 45 | 75.7 | 73.4 | 79.6 | shaper_loop, sikel_core |
-| model peak against the transistors, 25,000 e (%) | at most 5 | 2.16 | 1.97 | 1.90 | model |
+| phase margin of the gm2 loop, drawn preamp and shaper alone (deg) | at least 45 | 75.8 | 73.5 | 79.7 | shaper_loop, sikel_core |
+| model peak against the transistors, 25,000 e (%) | at most 5 | 2.15 | 1.96 | 1.90 | model |
 
 | sequencer figure | limit | value | bench |
 |---|---|---|---|
@@ -69,18 +69,18 @@ tenth.
 Every binding row of the specification is met at the three corners, and so are the project's own rows.
 The peaking row fails at 85 C with slow transistors: the peaking_hot row runs the pulse bench at 85 C
 with typical and slow transistors at both ends of the supply, and ss with wcs passives peaks at 37.8 ns
-at 1.14 V and 36.6 ns at 1.26 V; with typical transistors at 85 C the channel peaks at 34.3 to 35.2 ns.
+at 1.14 V and 36.6 ns at 1.26 V; with typical transistors at 85 C the channel peaks at 34.3 to 35.3 ns.
 The fastest crossing of the ranges, ss at -20 C with bcs passives, peaks at 25.6 ns with an ENC of
-995 e, so the shaper cannot be made faster without losing the ENC row there; the spread between the two
+994 e, so the shaper cannot be made faster without losing the ENC row there; the spread between the two
 comes from temperature and passives together (doc/design_notes.md). At 85 C and 1.14 V the gain at
 50,000 e also falls 4.5 % (tt) and 4.6 % (ss) below the 25,000 e gain; the project's linearity row is
 judged at the three corners only.
 The ENC row closes because the preamp reuses its current: the gate of the fold sink MNS1 is AC-coupled
 to IN, so above about 10 kHz MNS1 is an NMOS input device beside the PMOS pair, and the same current
 gives more transconductance (doc/design_notes.md). The postamp runs at a gain near 7.7 with the shaper's
-swing halved; that costs ENC and multiplies the shaper's offset, so the output offset spreads by 23 to
-30 mV rms over mismatch samples. doc/noise_budget.md splits the noise by device and by band. The stretch
-ENC of 700 e at tt is missed (864 e). What stays open (the peaking row at 85 C with slow transistors, a
+swing halved; that costs ENC and multiplies the shaper's offset, so the output offset spreads by 24 to
+25 mV rms over mismatch samples. doc/noise_budget.md splits the noise by device and by band. The stretch
+ENC of 700 e at tt is missed (863 e). What stays open (the peaking row at 85 C with slow transistors, a
 few crossings of the ranges and the output baseline under mismatch) is in `signoff/pending`.
 
 The planted faults (C1 at a unit cell, Cf drawn at twice its area, READY one clock early, and dummy
@@ -92,6 +92,11 @@ That configuration also holds each drawn block's loop to its phase margin on the
 with their bias and the postamp's input from the bench (benches/block_loop.inc); the same loops in the
 whole chain are the rows above. Crossings, mismatch and special cases are in doc/crossings.md,
 doc/mismatch.md and doc/special_cases.md.
+
+Every part of the drawn cells' N+ diffusion lies within 20 um of a substrate tie: layout/latchup.py
+reads the latch-up rule LU.b part by part in `make pytest`, where the kit's deck asks only that each
+diffusion touch a tie's reach, and it catches the planted shaper tail drawn as one 48 um block
+(tests/faults/lu_wide_tail.patch).
 
 Not in this release: the protection, postamp, discriminator and bias are not drawn yet, and there is no
 macro cell with pins and an abstract. Sixteen channels tiled with a shared bias and their crosstalk are
@@ -131,7 +136,7 @@ above.
 | benches/ | ngspice decks and the scripts that read their records |
 | sikel/ | measurement code of the benches, with tests in tests/ |
 | signoff/ | the sign-off configurations (the channel's and the drawn core's), the locked limits and the list of open items |
-| layout/ | the layout script of the core, the finger merge of its extraction, and the picture script |
+| layout/ | the layout script of the core, the finger merge of its extraction, the latch-up check and the picture script |
 | runs/ | configurations of the runs made outside CI (crossings, mismatch, special cases, datasheet plots) |
 | doc/ | datasheet and its plots, design review, design notes, crossings, mismatch, special cases, model records |
 
@@ -139,7 +144,7 @@ above.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim Icarus bridge, xschem, KLayout,
 Icarus Verilog, OpenROAD-flow-scripts with Yosys and OpenSTA (`$FLOW_HOME`), Python 3 with numpy, scipy,
-matplotlib and pytest, and `signoff`, the sign-off command installed on this machine.
+matplotlib, pytest and the klayout module, and `signoff`, the sign-off command installed on this machine.
 `signoff` judges every figure against the specification, and only its last line SIGNOFF PASS means signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 

@@ -61,8 +61,8 @@ datasheet`):
 | load on each output | ENC tt / slow_cold / fast_hot (e) | peaking tt / slow_cold / fast_hot (ns) |
 |---|---|---|
 | 100 fF | 981 / 947 / 1019 | 28.2 / 27.5 / 29.2 |
-| 250 fF | 864 / 828 / 906 | 31.2 / 30.5 / 32.4 |
-| 500 fF | 760 / 726 / 803 | 34.8 / 34.0 / 36.2 |
+| 250 fF | 863 / 828 / 906 | 31.2 / 30.6 / 32.4 |
+| 500 fF | 759 / 726 / 802 | 34.8 / 34.0 / 36.2 |
 
 A load of 100 fF misses the 1000 e limit at fast_hot, and one of 500 fF misses the 36 ns limit at
 fast_hot; the chip must load the outputs with about 250 fF, or buffer them.
@@ -78,29 +78,29 @@ as defined above; per electron of the whole strip charge the gain is a tenth.
 | characteristic | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | charge gain, 25,000 e (mV per 1000 e) | at least 4 | 6.53 | 5.40 | 7.88 | pulse |
-| gain of a 2,500 e pulse (mV per 1000 e) | | 6.49 | 5.36 | 7.83 | noise |
+| gain of a 2,500 e pulse (mV per 1000 e) | | 6.49 | 5.36 | 7.84 | noise |
 | peaking time from the start of the current (ns) | 18 to 36 | 30.6 | 30.0 | 31.8 | pulse |
-| peaking time of a 2,500 e pulse (ns) | 18 to 36 | 31.2 | 30.5 | 32.4 | pulse |
+| peaking time of a 2,500 e pulse (ns) | 18 to 36 | 31.2 | 30.6 | 32.4 | pulse |
 | best trim code | | 3 | 2 | 6 | pulse |
-| tail 100 ns after the peak, best code (%) | at most 8 | 0.35 | 1.69 | 0.70 | pulse |
+| tail 100 ns after the peak, best code (%) | at most 8 | 0.33 | 1.67 | 0.67 | pulse |
 | gain from 2,500 to 50,000 e against 25,000 e (%) | within 2 | 0.7 | 0.7 | 1.2 | pulse |
 | output baseline, best code (mV) | within 10 | +1.8 | +3.0 | +4.5 | pulse |
 | postamp gain at 100 kHz | 7 to 9 | 7.72 | 7.44 | 7.79 | postamp_gain |
 | output noise, rms (mV) | | 5.60 | 4.44 | 7.10 | noise |
-| ENC at 5 pF (e rms) | at most 1000 | 864 | 828 | 906 | noise |
+| ENC at 5 pF (e rms) | at most 1000 | 863 | 828 | 906 | noise |
 | ENC at 5 pF against a 1 ns delta of 2,500 e in all (e rms) | | 647 | 602 | 705 | noise |
 | missed 10,000 e pulses, threshold at 5,000 e, 8 mismatch samples | 0 | 0 | 0 | 0 | threshold |
 | HIT toggles in 5 us of noisy baseline, 8 samples | 0 | 0 | 0 | 0 | threshold |
-| output baseline over the 8 samples, standard deviation (mV) | | 28.9 | 29.8 | 28.2 | threshold |
+| output baseline over the 8 samples, standard deviation (mV) | | 24.4 | 23.8 | 23.9 | threshold |
 | READY after the release of PD (us) | at most 2 | 1.837 | 1.837 | 1.837 | channel |
 | baseline at READY against its final value (mV) | at most 2 | 0.64 | 0.31 | 0.16 | channel |
 | active power (mW) | at most 1.8 at tt | 1.71 | 1.18 | 2.45 | channel |
 | supply current in power-down (uA) | at most 2 at fast_hot (goal) | 0.08 | 0.005 | 1.41 | channel |
 | fold sinks' drain voltage over saturation (mV) | at least 50 | 78 | 93 | 60 | front_op |
 | phase margin of the preamp loop (deg) | at least 45 | 74.5 | 68.3 | 79.0 | preamp_loop |
-| phase margin of the gm2 loop (deg) | at least 45 | 83.2 | 82.9 | 84.6 | shaper_loop |
+| phase margin of the gm2 loop (deg) | at least 45 | 83.3 | 83.0 | 84.6 | shaper_loop |
 | phase margin of the preamp loop, drawn blocks alone (deg) | at least 45 | 76.5 | 71.0 | 81.0 | preamp_loop, sikel_core |
-| phase margin of the gm2 loop, drawn blocks alone (deg) | at least 45 | 75.7 | 73.4 | 79.6 | shaper_loop, sikel_core |
+| phase margin of the gm2 loop, drawn blocks alone (deg) | at least 45 | 75.8 | 73.5 | 79.7 | shaper_loop, sikel_core |
 
 The limits are the specification's, except the small pulse's peaking time, the linearity, the output
 baseline, the postamp's gain and the fold sinks' margin, which are the project's own. Every figure comes
@@ -114,7 +114,7 @@ only.
 
 The output baseline depends on the trim code, because the shaper's offset follows the Rtc return: at
 fast_hot it runs from -16 mV at code 0 to +5.5 mV at code 7 (+4.5 mV at the best code, 6). Over mismatch
-it spreads by about 23 to 30 mV rms (23 mV over 30 samples at tt, doc/mismatch.md), so the chip's
+it spreads by about 24 to 25 mV rms (25 mV over 30 samples at tt, doc/mismatch.md), so the chip's
 threshold DAC must cover about plus and minus 80 mV of offset beside the threshold.
 
 ## Pulse shape and linearity
@@ -167,7 +167,7 @@ releases the shaper, and HIT_EN and READY come 48 clocks after RUN.
 When RUN releases the shaper and the preamp's filters, the output swings by up to 0.7 V for about
 0.1 us (the plot above, near 1.7 us) and settles well before READY; HIT is held low until then. PD high
 clears every output at once, and a PD pulse of any length restarts the sequence from the beginning. After a power-down of 1 us the baseline at READY lies within 0.64 mV of its final value at
-every corner, and after a power-down of only 0.3 us it lies 0.62 mV off the awake point at tt (special case). The
+every corner, and after a power-down of only 0.3 us it lies 0.63 mV off the awake point at tt (special case). The
 sequencer's own testbench (11,328 checked cycles, no failures, no unknown output after reset) and its routed layout on the kit's standard cells (no DRC
 violation, setup slack 4.10 ns and hold slack 0.082 ns at the slow and fast corners with a 5 % derate)
 are in the sign-off run.
@@ -182,9 +182,9 @@ transistors at the same corner and code (the CI run of this release).
 
 | model against transistors | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| peak error, 25,000 e (%) | at most 5 | 2.16 | 1.97 | 1.90 |
+| peak error, 25,000 e (%) | at most 5 | 2.15 | 1.96 | 1.90 |
 | peaking time, model / transistors (ns) | | 31.1 / 30.6 | 30.4 / 30.0 | 32.5 / 31.8 |
-| ENC at 5 pF, model / transistors (e) | | 880 / 864 | 838 / 828 | 926 / 906 |
+| ENC at 5 pF, model / transistors (e) | | 880 / 863 | 837 / 828 | 925 / 906 |
 
 The model's long records (linearity to 100,000 electrons, ENC against strip capacitance, pile-up at 1
 and 2 MHz, threshold scans at each corner) are in doc/model_records.md.
@@ -192,15 +192,15 @@ and 2 MHz, threshold scans at each corner) are in doc/model_records.md.
 ## Crossings, mismatch and special cases
 
 At the crossings of the ranges (doc/crossings.md) both loops keep more than 68 degrees of phase margin,
-ENC stays under 1000 e (995 e at ss, -20 C with bcs passives, the fastest point) and the channel wakes
+ENC stays under 1000 e (994 e at ss, -20 C with bcs passives, the fastest point) and the channel wakes
 and hits everywhere. The peaking row fails at 85 C with slow transistors: with wcs passives the 25,000 e
 pulse peaks at 37.8 ns at 1.14 V and 36.6 ns at 1.26 V with ss transistors, and at 37.6 ns at 1.26 V with
-ff transistors, past the 36 ns limit; with typical transistors at 85 C it peaks at 34.3 to 35.2 ns and
+ff transistors, past the 36 ns limit; with typical transistors at 85 C it peaks at 34.3 to 35.3 ns and
 meets it (sign-off run). The spread between these points and the fastest crossing comes from
 temperature and passives together, and a faster shaper would lose the ENC row there. At ff, 1.14 V,
 85 C the postamp compresses a 50,000-electron pulse by 3.9 %. Over 30 mismatch samples at tt
-(doc/mismatch.md) every row of the specification holds, the output baseline spreads by 23 mV rms and
-the active power by 2.4 % (1.62 to 1.78 mW). The special cases (doc/special_cases.md) behave as
+(doc/mismatch.md) every row of the specification holds, the output baseline spreads by 25 mV rms and
+the active power by 2.2 % (1.63 to 1.80 mW). The special cases (doc/special_cases.md) behave as
 expected, and a 1,000,000-electron pulse recovers within 2 mV in 1.1, 1.0 and 1.2 us at tt, slow_cold
 and fast_hot.
 
@@ -210,7 +210,8 @@ and fast_hot.
 
 The preamp (228 x 242 um) and the shaper (156 x 123 um) are drawn by layout/core.py from the kit's PCells
 with a common-centroid input pair and matched fold, mirror and transconductor pairs. Both pass the kit's
-DRC and match their schematics.
+DRC and match their schematics, and every part of their N+ diffusion lies within 20 um of a substrate
+tie, the latch-up rule LU.b read part by part (layout/latchup.py, in `make pytest`).
 
 The plots in this datasheet are generated by doc/datasheet_plots.py (`make datasheet`), which simulates
 the channel through runs/datasheet.toml; the layout pictures by layout/render.py (`make pictures`).

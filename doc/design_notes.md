@@ -454,7 +454,7 @@ went from 2.2 to 3.0 um (1.1 kohm), for 1.2 % (scratch runs at fast_hot; lowerin
 mode instead moved the compression to the cascodes K1 and K2). The postamp's gain fell to 7.72, 7.44 and
 7.79 at tt, slow_cold and fast_hot, from 8.68, 8.62 and 8.45.
 
-On the drawn core (sign-off runs of this release and of the one before) the 25,000 e pulse peaks at
+On the drawn core (sign-off runs with this change and before it) the 25,000 e pulse peaks at
 30.6, 30.0 and 31.8 ns at tt, slow_cold and fast_hot (31.9, 31.5 and 33.0 before), and at 85 C at 35.2
 and 34.3 ns with tt at 1.14 and 1.26 V and 37.8 and 36.6 ns with ss and wcs passives (37.7, 35.8, 41.0
 and 38.5 before). ENC is 864, 828 and 906 e (846, 803 and 893), 995 e at the fastest crossing (968), the
@@ -462,3 +462,19 @@ gain 6.53, 5.40 and 7.88 mV per 1000 e (7.33, 6.31 and 8.45), and the active pow
 The peaking row still misses at ss and 85 C, by 1.8 ns at 1.14 V and 0.6 ns at 1.26 V, and stays in
 signoff/pending: between that point and the fastest crossing the peaking time spreads by 1.48 times, and
 the ENC row at the one and the peaking row at the other leave room for 1.41.
+
+## Wide devices had their middles out of a tie's reach
+
+The layout script puts a substrate tie at each end of a group and between blocks every 15 um, but a
+single block wider than about 40 um keeps its middle more than 20 um from both: the preamp's bias mirrors
+MNP and MNL (32 fingers of 5 um, 44 um of diffusion) and the shaper's tail M2T (20 fingers of 2 um, 48
+um) broke LU.b, which asks it of every part of N+Activ. The kit's KLayout deck passed them, because it
+keeps only diffusions that touch no tie's 20 um reach at all. The three are now split into two units with
+a tie between, and layout/latchup.py reads the rule part by part (tests/test_latchup.py, which also draws
+the shaper's tail as one block again and expects it found). P+Activ in the n-wells to their ties (LU.a)
+holds in both cells under the same reading (scratch check). The split moved the sign-off figures little:
+ENC at tt from 864 to 863 e, the tail from 0.35, 1.69 and 0.70 % to 0.33, 1.67 and 0.67 %, the gm2 loop's
+margins up by 0.1 degree, the fastest crossing's ENC from 995 to 994 e (sign-off and crossings runs with
+and before the change). Figures over mismatch moved more (the threshold bench's baseline spread at tt
+from 28.9 to 24.4 mV over its 8 samples): the extracted devices now come out in another order, which
+hands each device other draws.

@@ -12,11 +12,11 @@ strip is 5 pF.
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | trim code chosen by the tail | 3 | 2 | 6 |
-| gain of the 2,500-electron strip pulse (mV per 1000 e) | 6.49 | 5.36 | 7.83 |
-| its peaking time from the start of the current (ns) | 31.2 | 30.5 | 32.4 |
-| ENC by the strip pulse's gain, the enc row (e rms) | 864 | 828 | 906 |
+| gain of the 2,500-electron strip pulse (mV per 1000 e) | 6.49 | 5.36 | 7.84 |
+| its peaking time from the start of the current (ns) | 31.2 | 30.6 | 32.4 |
+| ENC by the strip pulse's gain, the enc row (e rms) | 863 | 828 | 906 |
 | ENC by the gain of a 2,500-electron delta of 1 ns (e rms) | 647 | 602 | 705 |
-| ENC from the integrated output spectrum, strip pulse's gain (e rms) | 866 | 831 | 909 |
+| ENC from the integrated output spectrum, strip pulse's gain (e rms) | 866 | 830 | 908 |
 
 The enc row divides the integrated noise by the strip pulse's gain. The field often quotes ENC
 against a delta of charge, and the row of the 1 ns delta stands beside it. It is the kinder figure,
@@ -30,7 +30,7 @@ because the strip pulse's 2,500 electrons arrive over its first 21 ns, against a
 | 1 kHz to 100 kHz | 45 (0.3 %) | 49 (0.3 %) | 42 (0.2 %) |
 | 100 kHz to 1 MHz | 60 (0.5 %) | 62 (0.6 %) | 62 (0.5 %) |
 | 1 MHz to 10 MHz | 357 (17.0 %) | 329 (15.7 %) | 410 (20.4 %) |
-| 10 MHz to 100 MHz | 784 (81.9 %) | 756 (83.0 %) | 806 (78.6 %) |
+| 10 MHz to 100 MHz | 784 (81.9 %) | 756 (83.0 %) | 805 (78.6 %) |
 | 100 MHz to 1 GHz | 54 (0.4 %) | 56 (0.5 %) | 52 (0.3 %) |
 
 ## ENC by block (e rms, share)
@@ -38,7 +38,7 @@ because the strip pulse's 2,500 electrons arrive over its first 21 ns, against a
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | protection | 170 (3.8 %) | 171 (4.2 %) | 165 (3.3 %) |
-| preamp | 700 (65.3 %) | 676 (66.2 %) | 728 (64.2 %) |
+| preamp | 700 (65.3 %) | 675 (66.2 %) | 728 (64.2 %) |
 | shaper | 460 (28.2 %) | 425 (26.2 %) | 502 (30.6 %) |
 | postamp | 107 (1.5 %) | 122 (2.2 %) | 92 (1.0 %) |
 | discriminator | 22 (0.1 %) | 24 (0.1 %) | 21 (0.1 %) |
@@ -53,8 +53,8 @@ corner has its own row.
 
 |  | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| preamp MNS1 | 402 (21.5 %) | 404 (23.6 %) | 393 (18.7 %) |
-| preamp MP1 | 270 (9.7 %) | 274 (10.9 %) | 263 (8.3 %) |
+| preamp MNS1 | 402 (21.5 %) | 403 (23.6 %) | 393 (18.7 %) |
+| preamp MP1 | 270 (9.7 %) | 274 (10.9 %) | 263 (8.4 %) |
 | preamp MP2 | 216 (6.2 %) | 219 (7.0 %) | 211 (5.4 %) |
 | shaper M3A | 211 (5.9 %) | 202 (5.9 %) | 213 (5.5 %) |
 | shaper M3B | 202 (5.4 %) | 196 (5.6 %) | 205 (5.1 %) |
@@ -63,19 +63,19 @@ corner has its own row.
 | preamp MPFS | 154 (3.2 %) | 141 (2.9 %) | 168 (3.4 %) |
 | preamp MNF | 153 (3.1 %) | 132 (2.5 %) | 171 (3.5 %) |
 | preamp MNC1 | 148 (2.9 %) | 129 (2.4 %) | 161 (3.1 %) |
-| preamp RNFS | 146 (2.9 %) | 122 (2.1 %) | 177 (3.8 %) |
+| preamp RNFS | 147 (2.9 %) | 122 (2.1 %) | 177 (3.8 %) |
 | preamp MPT | 141 (2.7 %) | 147 (3.1 %) | 135 (2.2 %) |
-| shaper R3A | 139 (2.6 %) | 108 (1.7 %) | 167 (3.4 %) |
+| shaper R3A | 138 (2.6 %) | 108 (1.7 %) | 167 (3.4 %) |
 | preamp RPFS | 132 (2.3 %) | 107 (1.7 %) | 163 (3.2 %) |
 | preamp RD4 | 131 (2.3 %) | 124 (2.2 %) | 135 (2.2 %) |
 | preamp MP4 | 116 (1.8 %) | 110 (1.7 %) | 119 (1.7 %) |
 | shaper P3B | 102 (1.4 %) | 73 (0.8 %) | 146 (2.6 %) |
 | preamp RTS | 101 (1.4 %) | 105 (1.6 %) | 97 (1.1 %) |
-| shaper M3T | 98 (1.3 %) | 104 (1.6 %) | 89 (0.9 %) |
+| shaper M3T | 98 (1.3 %) | 104 (1.6 %) | 89 (1.0 %) |
 | preamp MNFS | 91 (1.1 %) | 83 (1.0 %) | 108 (1.4 %) |
 | preamp RBG | 85 (1.0 %) | 66 (0.6 %) | 114 (1.6 %) |
 | shaper P3A | 75 (0.7 %) | 45 (0.3 %) | 122 (1.8 %) |
-| the other 304 devices together | 310 (12.8 %) | 304 (13.4 %) | 329 (13.1 %) |
+| the other 304 devices together | 310 (12.8 %) | 304 (13.4 %) | 328 (13.1 %) |
 
 ## Capacitance at IN besides the strip (pF)
 
@@ -99,7 +99,7 @@ devices' whole contribution written as a series source.
 |---|---|---|---|
 | pair at 1 MHz | 1.24 | 1.16 | 1.35 |
 | pair at 10 MHz | 0.69 | 0.67 | 0.72 |
-| pair at 30 MHz | 0.63 | 0.61 | 0.66 |
+| pair at 30 MHz | 0.63 | 0.62 | 0.66 |
 | input devices at 1 MHz | 1.93 | 1.80 | 2.09 |
 | input devices at 10 MHz | 1.06 | 1.02 | 1.12 |
 | input devices at 30 MHz | 0.97 | 0.94 | 1.02 |
