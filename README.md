@@ -103,7 +103,7 @@ macro cell with pins and an abstract. Sixteen channels tiled with a shared bias 
 left to later work by the specification.
 
 A whole `.ci/run` in a fresh clone with an empty HOME, made in a folder whose path has capital letters
-(/tmp/CI-Run3/Sikel-Strip/Clone), took 1715 s on 8 cores, 1699 s of it for `make test`, with both
+(/tmp/CI-Run7/Sikel-Strip/Clone), took 1770 s on 8 cores, 1752 s of it for `make test`, with both
 configurations (the channel and the drawn core) and their planted faults. The drawn core ended SIGNOFF
 PASS. The channel ended SIGNOFF OPEN: its one failing row, peaking_hot, stands in `signoff/pending`
 with the project's own open items, so the channel is not signed off. Its figures are those of the table
