@@ -35,9 +35,7 @@ def far_diffusion(path):
     activ, nwell = region(ACTIV), region(NWELL)
     n_diffusion = activ - region(PSD) - region(NSD_BLOCK) - nwell
     ties = (activ & region(PSD)) - nwell
-    if n_diffusion.is_empty():
-        return cell.name, layout.dbu, [], 0
-    reach = ties.minkowski_sum(disc(REACH / layout.dbu)) if not ties.is_empty() else db.Region()
+    reach = ties.minkowski_sum(disc(REACH / layout.dbu))
     return cell.name, layout.dbu, list((n_diffusion - reach).merged().each()), ties.count()
 
 
